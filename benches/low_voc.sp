@@ -1,0 +1,21 @@
+* low_voc.sp -- net charge into the storage node at low Voc
+* ---------------------------------------------------------------------------
+* One pause with sample and guard, then 60 periods of the run: below the
+* guard nothing may fire, above it the pulses must not drain VOUT.
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/whole.inc
+
+.control
+set num_threads=1
+set xtrtol=7
+save v(vout) v(vdd) i(vout) i(vdd) v(xdut.fire) v(xdut.cmp)
+tran 1n 262u 0 50n uic
+let iout = i(vout)
+let idd = -i(vdd)
+let vout = v(vout)
+let vdd = v(vdd)
+let fire = v(xdut.fire)
+let cmp = v(xdut.cmp)
+write low_voc.raw vout vdd iout idd fire cmp
+.endc
+.end

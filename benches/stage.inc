@@ -1,0 +1,36 @@
+* ---------------------------------------------------------------------------
+* stage.inc -- board around the core, low-side switch and inductor
+* ---------------------------------------------------------------------------
+.include $ROOT/ip/core.spice
+
+* generator, input capacitor preset at Voc/2, inductor with its ESR
+Vsrc  src   0    {voc}
+Rth   src   vin  100
+Cin   vin   0    220n ic={voc/2}
+Cvb   vin   0    1p
+L1    vin   lxl  20u  ic=0
+Resr  lxl   lx   2.09
+Clx   lx    0    3p
+
+* storage node and controller supply
+Vout  vout  0    {vdd}
+Vdd   vdd   0    {vdd}
+
+* clock, reset and FIRE through 1 kohm, 2 ns edges
+Vclk  clks  0    pulse(0 {vdd} 1u 2n 2n 998n 2u)
+Rclk  clks  clk  1k
+Vrst  rsts  0    pwl(0 0 0.3u 0 0.302u {vdd})
+Rrst  rsts  rst_n 1k
+Vfir  fires 0    {vdd}
+Rfir  fires fire 1k
+
+XCORE lx vout vdd 0 ng noff clk rst_n pon damp core
+XLSW  lx vin vdd 0 clk fire pon damp ng noff lsw
+XCLX  lx   0 cparasitic c=150f
+XCVO  vout 0 cparasitic c=150f
+
+* divider output preset
+.ic v(xcore.vh)={vdd/2}
+* fine steps after each CLK fall
+.include $ROOT/benches/steps.inc
+.option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16

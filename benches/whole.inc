@@ -1,0 +1,29 @@
+* ---------------------------------------------------------------------------
+* whole.inc -- board around the whole circuit
+* ---------------------------------------------------------------------------
+.include $ROOT/ip/core.spice
+.include $ROOT/ip/reuboost.spice
+
+* generator, input capacitor preset at Voc, inductor with its ESR
+Vsrc  src   0    {voc}
+Rth   src   vin  100
+Cin   vin   0    220n ic={voc}
+Cvb   vin   0    1p
+L1    vin   lxl  20u  ic=0
+Resr  lxl   lx   2.09
+Clx   lx    0    3p
+
+* storage node and controller supply held at VOUT
+Vout  vout  0    {vdd}
+Vdd   vdd   0    {vdd}
+
+* clock and reset through 1 kohm, 2 ns edges
+Vclk  clks  0    pulse(0 {vdd} 1u 2n 2n 998n 2u)
+Rclk  clks  clk  1k
+Vrst  rsts  0    pwl(0 0 3u 0 3.002u {vdd})
+Rrst  rsts  rst_n 1k
+
+XDUT  vin lx vout vdd 0 clk rst_n reuboost
+* fine steps after each CLK fall
+.include $ROOT/benches/steps.inc
+.option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16

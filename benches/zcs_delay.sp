@@ -1,0 +1,23 @@
+* zcs_delay.sp -- zero-crossing delay, arming and N-P overlap from N on
+* ---------------------------------------------------------------------------
+* The run starts in the CLK-high half with FIRE high, so it begins with N on,
+* LX near 0 and the comparator off. 20 fired periods.
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/stage.inc
+
+.control
+set num_threads=1
+save i(l1) v(xlsw.gn) v(xcore.xpsw.gp2) v(pon) v(lx) v(vout) v(vdd) v(xcore.vh)
+tran 1n 43u 0 50n uic
+let il = i(l1)
+let ngate = v(xlsw.gn)
+let p2g = v(xcore.xpsw.gp2)
+let pon = v(pon)
+let lx = v(lx)
+let vout = v(vout)
+let vdd = v(vdd)
+let vh = v(xcore.vh)
+write zcs_delay_run.raw il ngate p2g pon lx vout vdd vh
+
+.endc
+.end

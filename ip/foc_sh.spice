@@ -1,0 +1,35 @@
+* ============================================================================
+* foc_sh.spice -- fractional open-circuit sample and hold
+* ============================================================================
+* Sample switch at minimum length: in this kit the halo raises the threshold
+* at L = 0.13 um, so 0.3/0.13 leaks 1.6 pA at fast where 0.15/1 leaks 32 pA.
+
+.subckt foc_sh VIN VHOLD VLOW DIV_EN SAMPLE VDD VSS
+
+* divider, 9 over 8 segments of 1x7 um (about 10 kohm each)
+xrtop  VIN   tap   VSS  rhigh w=1u l=7u b=8
+xrbot  tap   nbot  VSS  rhigh w=1u l=7u b=7
+xen    nbot  DIV_EN  VSS  VSS  sg13_lv_nmos w=4u l=0.13u ng=2     ; 0.4 kohm, 0.5 % of the bottom leg
+
+* sample switch and 30 pF hold, (43 kohm + 13 kohm) x 30 pF = 1.7 us at tt
+xsw    tap   SAMPLE  VHOLD  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1    ; 1.6 pA at fast
+xch1   VHOLD  VSS  cap_cmim w=58u l=58u
+xch2   VHOLD  VSS  cap_cmim w=58u l=58u
+xch3   VHOLD  VSS  cap_cmim w=58u l=58u
+xch4   VHOLD  VSS  cap_cmim w=58u l=58u
+xch5   VHOLD  VSS  cap_cmim w=58u l=58u
+xch6   VHOLD  VSS  cap_cmim w=58u l=58u
+
+* guard reference, 1/44 of VDD: 43 over 1 segments of 0.5x30 um (90 kohm each)
+xdinv_p  div_n  DIV_EN  VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xdinv_n  div_n  DIV_EN  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+xlen     ltop   div_n   VDD  VDD  sg13_lv_pmos w=1u l=0.13u ng=1
+xrltop   ltop   VLOW    VSS  rhigh w=0.5u l=30u b=42
+xrlbot   VLOW   VSS     VSS  rhigh w=0.5u l=30u b=0
+
+* wire loads, estimated
+xwhold  VHOLD  VSS  cparasitic c=20f
+xwtap   tap    VSS  cparasitic c=10f
+xwlow   VLOW   VSS  cparasitic c=10f
+
+.ends foc_sh

@@ -1,0 +1,31 @@
+* ============================================================================
+* seq_cosim.spice -- sequencer in Icarus, buffered onto the kit's cells
+* ============================================================================
+* @GENERATED@
+
+.include @CELLS@
+
+.subckt seq CLK RST_N CMP FIRE DIV_EN SAMPLE GUARD MEN VDD VSS
+
+* ---- pins into the logic ----
+Ain      [CLK RST_N CMP] [clk_d rst_n_d cmp_d] seq_threshold
+.model   seq_threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
++        rise_delay=10p fall_delay=10p
+
+* ---- logic ----
+Alogic   [clk_d rst_n_d cmp_d] [fire_d div_en_d sample_d guard_d men_d] seq_logic
+.model   seq_logic d_cosim simulation="ivlng" sim_args=["@IMAGE@"]
+
+* ---- flop outputs, then the kit's buffers ----
+* The bridge stands in for the flops' output stage only; the pins are
+* driven by transistors.
+Aout     [fire_d div_en_d sample_d guard_d men_d]
++        [fire_q div_en_q sample_q guard_q men_q] seq_level
+.model   seq_level dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+
+Xfire    FIRE    fire_q    VDD VSS sg13g2_buf_1
+Xdiv_en  DIV_EN  div_en_q  VDD VSS sg13g2_buf_1
+Xsample  SAMPLE  sample_q  VDD VSS sg13g2_buf_1
+Xguard   GUARD   guard_q   VDD VSS sg13g2_buf_1
+Xmen     MEN     men_q     VDD VSS sg13g2_buf_1
+.ends seq
