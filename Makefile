@@ -11,13 +11,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/seq.mk
 
 # ---- everything from source ----
-all: seq-netlist seq-cosim build/seq/seq_gates.spice benches/steps.inc
+all: seq-netlist seq-cosim build/seq/seq_gates.spice benches/steps.inc benches/steps_run.inc
 
 # transistor sequencer under its own name, beside the co-simulated one
 build/seq/seq_gates.spice: build/seq/seq.spice
 	sed -e 's/^\.subckt seq /.subckt seq_gates /' -e 's/^\.ends seq$$/.ends seq_gates/' $< > $@
 
-benches/steps.inc: benches/make_steps.py
+benches/steps.inc benches/steps_run.inc: benches/make_steps.py
 	$(PYTHON) benches/make_steps.py
 
 # ---- main job: whole circuit at typical ----

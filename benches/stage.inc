@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * stage.inc -- board around the core, low-side switch and inductor
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include $ROOT/ip/core.spice
 
 * generator, input capacitor preset at Voc/2, inductor with its ESR

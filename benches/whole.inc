@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * whole.inc -- board around the whole circuit
-* ---------------------------------------------------------------------------
+* ============================================================================
 .include $ROOT/ip/core.spice
 .include $ROOT/ip/reuboost.spice
 
@@ -24,6 +24,6 @@ Vrst  rsts  0    pwl(0 0 3u 0 3.002u {vdd})
 Rrst  rsts  rst_n 1k
 
 XDUT  vin lx vout vdd 0 clk rst_n reuboost
-* fine steps after each CLK fall
-.include $ROOT/benches/steps.inc
+* fine steps after each CLK fall of the run
+.include $ROOT/benches/steps_run.inc
 .option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16

@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * core.spice -- drawn core: output switch, midpoint divider, zcs
-* ---------------------------------------------------------------------------
+* ============================================================================
 
 .subckt core LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP
 XPSW  LX VOUT VH VDD VSS PON NG DAMP          psw

@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * lsw.spice -- low-side power switch, driver and damper
-* ---------------------------------------------------------------------------
+* ============================================================================
 
 .subckt lsw_inv A Y VDD VSS wn=0.3u wp=0.6u
 XMP  Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u

@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * psw.spice -- split PMOS output switch with midpoint clamp
-* ---------------------------------------------------------------------------
+* ============================================================================
 
 .subckt psw_inv A Y VDD VSS wn=0.3u wp=0.6u
 XMP  Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
@@ -31,7 +31,9 @@ XP1N  GP1 PONI VSS VSS sg13_lv_nmos w=20u l=0.13u
 XP1UP GP1 PONI VH  VDD sg13_lv_pmos w=20u l=0.13u
 XP1UN GP1 PONB VH  VSS sg13_lv_nmos w=10u l=0.13u
 
-* output devices, bodies on VOUT in one well: 600 um each, 3.8 ohm each at tt
+* output devices, bodies on VOUT in one well: 600 um each for 7.5 ohm in
+* series at tt (budget 4-8); off, each holds half of VOUT at VGS = 0, which
+* at fast leaks 18 nA per 100 um against 0.58 uA at the full voltage
 XMP1  LX  GP1 MID  VOUT sg13_lv_pmos w=600u l=0.13u ng=60
 XMP2  MID GP2 VOUT VOUT sg13_lv_pmos w=600u l=0.13u ng=60
 

@@ -1,6 +1,6 @@
-* ---------------------------------------------------------------------------
+* ============================================================================
 * reuboost.spice -- harvester boost controller, top level
-* ---------------------------------------------------------------------------
+* ============================================================================
 
 .subckt reuboost VIN LX VOUT VDD VSS CLK RST_N
 

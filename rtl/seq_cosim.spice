@@ -9,8 +9,8 @@
 
 * ---- pins into the logic ----
 Ain      [CLK RST_N CMP] [clk_d rst_n_d cmp_d] seq_threshold
-.model   seq_threshold adc_bridge in_low={vdd/2} in_high={vdd/2}
-+        rise_delay=10p fall_delay=10p
+.model   seq_threshold adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
++        rise_delay=1n fall_delay=1n
 
 * ---- logic ----
 Alogic   [clk_d rst_n_d cmp_d] [fire_d div_en_d sample_d guard_d men_d] seq_logic
@@ -21,7 +21,7 @@ Alogic   [clk_d rst_n_d cmp_d] [fire_d div_en_d sample_d guard_d men_d] seq_logi
 * driven by transistors.
 Aout     [fire_d div_en_d sample_d guard_d men_d]
 +        [fire_q div_en_q sample_q guard_q men_q] seq_level
-.model   seq_level dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
+.model   seq_level dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 Xfire    FIRE    fire_q    VDD VSS sg13g2_buf_1
 Xdiv_en  DIV_EN  div_en_q  VDD VSS sg13g2_buf_1

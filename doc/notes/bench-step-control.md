@@ -21,3 +21,15 @@ corners every 2 ns gave a worst delay of 16.2 ns against 16.3 ns with a
 changes of the following notes, corners every 2, 5 and 10 ns gave 10.10,
 10.06 and 10.02 ns (zcs_delay at slow), so 10 ns is used: each corner costs
 about four time points.
+
+**Still seen.** Even so, whole-circuit runs at slow and fast stopped on
+"timestep too small" in about one attempt of three: at a CLK rise, where N
+turns on (ngspice names no node, or VIN), and near the zero crossing (LXL).
+No option set ran every case. `benches/run_deck.py` therefore runs a deck
+with the options above and, only when ngspice stops, again with the
+trapezoidal rule and itl4 = 40, and then with gear at reltol 2e-3, vntol
+50 uV, itl4 = 40 and 100 Gohm from every node to ground. Each
+attempt's deck and log stay in the run folder and the set used is printed as
+`options_set`. The d_cosim bridges of the sequencer had 10 ps delays and one threshold
+at VDD/2, which force steps of that size at every clock edge; they now have
+1 ns delays and thresholds at 0.3 and 0.7 VDD.
