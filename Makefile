@@ -26,7 +26,7 @@ harvest: all
 	@grep -h 'eff_pct\|track_err_pct\|pctrl_uw' build/harvest/spec/harvest/*/run.log | sort -u
 
 # ---- tests: measurement scripts, then sign-off of every configuration ----
-test: all pytest signoff pending
+test: all pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -35,7 +35,9 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

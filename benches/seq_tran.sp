@@ -83,7 +83,7 @@ while n lt periods
     let passed = 1 - cmp_was
   end
   let fire_want = (n ge 65) and passed and cmp_was
-  let men_want  = ((n ge 56) and in_pause) or ((n ge 64) and passed)
+  let men_want  = in_pause or ((n ge 64) and passed)
   let fire_pulses   = fire_pulses + fire_is
   let fire_errors   = fire_errors + (fire_is ne fire_want)
   let sample_errors = sample_errors + ((v_sample gt half) ne in_sample)

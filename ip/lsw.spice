@@ -2,9 +2,9 @@
 * lsw.spice -- low-side power switch, driver and damper
 * ============================================================================
 
-.subckt lsw_inv A Y VDD VSS wn=0.3u wp=0.6u
-XMP  Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
-XMN  Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+.subckt lsw_inv A Y VDD VSS wn=0.3u wp=0.6u nl=0.13u pl=0.13u
+XMP  Y A VDD VDD sg13_lv_pmos w={wp} l={pl}
+XMN  Y A VSS VSS sg13_lv_nmos w={wn} l={nl}
 .ends lsw_inv
 
 * NGB = not (CLK and FIRE and PONB)
@@ -24,11 +24,13 @@ XPONB PON  PONB VDD VSS lsw_inv
 XCMD  CLK FIRE PONB NGB VDD VSS lsw_nand3
 XNG   NGB  NG   VDD VSS lsw_inv wn=0.6u wp=1.2u
 
-* tapered driver, taper about 6
-XDRV1 NG   DRV1 VDD VSS lsw_inv wn=1u   wp=2u
-XDRV2 DRV1 DRV2 VDD VSS lsw_inv wn=5u   wp=10u
-XDRV3 DRV2 DRV3 VDD VSS lsw_inv wn=30u  wp=60u
-XDRV4 DRV3 GN   VDD VSS lsw_inv wn=40u  wp=120u
+* tapered driver: about 0.2 ns into the 1 pF gate. The devices that are
+* off while N is off are 0.2 um long: at 1.3 V, 85 C a 0.13 um PMOS leaks
+* 5.8 nA per um, 0.2 um about 0.8 nA per um.
+XDRV1 NG   DRV1 VDD VSS lsw_inv wn=0.6u wp=1.2u
+XDRV2 DRV1 DRV2 VDD VSS lsw_inv wn=1u   wp=3u   pl=0.2u
+XDRV3 DRV2 DRV3 VDD VSS lsw_inv wn=2u   wp=6u   nl=0.2u
+XDRV4 DRV3 GN   VDD VSS lsw_inv wn=12u  wp=24u  pl=0.2u
 
 * N switch: 640 um for about 1 ohm at tt, 1.1 V (711 ohm um measured)
 XMSW  LX GN VSS VSS sg13_lv_nmos w=640u l=0.13u ng=64

@@ -2,9 +2,9 @@
 * psw.spice -- split PMOS output switch with midpoint clamp
 * ============================================================================
 
-.subckt psw_inv A Y VDD VSS wn=0.3u wp=0.6u
-XMP  Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
-XMN  Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
+.subckt psw_inv A Y VDD VSS wn=0.3u wp=0.6u nl=0.13u pl=0.13u
+XMP  Y A VDD VDD sg13_lv_pmos w={wp} l={pl}
+XMN  Y A VSS VSS sg13_lv_nmos w={wn} l={nl}
 .ends psw_inv
 
 .subckt psw_nor2 A B Y VDD VSS
@@ -20,14 +20,15 @@ XMNB Y  B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPB1  PON  PONB  VDD VSS psw_inv wn=1u wp=2u
 XPB2  PONB PONI  VDD VSS psw_inv wn=1u wp=2u
 
-* P2 gate 0/VDD: three stages from PON, taper about 6
+* P2 gate 0/VDD: three stages from PON, about 0.3 ns into 1 pF; devices
+* off while the switch is off are 0.2 um long for leakage at fast
 XP2D1 PONI P2D1 VDD VSS psw_inv wn=1u  wp=2u
-XP2D2 P2D1 P2D2 VDD VSS psw_inv wn=6u  wp=12u
-XP2D3 P2D2 GP2  VDD VSS psw_inv wn=20u wp=60u
+XP2D2 P2D1 P2D2 VDD VSS psw_inv wn=2u  wp=6u  pl=0.2u
+XP2D3 P2D2 GP2  VDD VSS psw_inv wn=8u  wp=24u nl=0.2u
 
 * P1 gate 0/VH: pull down to VSS, transmission-gate pull-up to VH
 * (a PMOS alone from VH is too weak at slow, VH near 0.4 V)
-XP1N  GP1 PONI VSS VSS sg13_lv_nmos w=20u l=0.13u
+XP1N  GP1 PONI VSS VSS sg13_lv_nmos w=12u l=0.2u
 XP1UP GP1 PONI VH  VDD sg13_lv_pmos w=20u l=0.13u
 XP1UN GP1 PONB VH  VSS sg13_lv_nmos w=10u l=0.13u
 
