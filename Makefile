@@ -11,19 +11,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/seq.mk
 
 # ---- everything from source ----
-all: seq-netlist seq-cosim build/seq/seq_gates.spice benches/steps.inc benches/steps_run.inc
-
-# transistor sequencer under its own name, beside the co-simulated one
-build/seq/seq_gates.spice: build/seq/seq.spice
-	sed -e 's/^\.subckt seq /.subckt seq_gates /' -e 's/^\.ends seq$$/.ends seq_gates/' $< > $@
-
-benches/steps.inc benches/steps_run.inc: benches/make_steps.py
-	$(PYTHON) benches/make_steps.py
+all: seq-netlist seq-cosim benches/steps.inc benches/steps_run.inc
 
 # ---- main job: whole circuit at typical ----
 harvest: all
 	$(SIGNOFF) sim signoff/reuboost.toml harvest --corner tt --at voc=0.2 --out build/harvest
-	@grep -h 'eff_pct\|track_err_pct\|pctrl_uw' build/harvest/spec/harvest/*/run.log | sort -u
+	@grep -h 'eff_pct\|track_err_pct\|pctrl_uw' build/harvest/spec/harvest/*/command.log | sort -u
 
 # ---- tests: measurement scripts, then sign-off of every configuration ----
 test: all pytest signoff

@@ -37,6 +37,8 @@ def window_means(vectors, logic, start, stop, label):
     duration = stop - start
     circuit = integral(cut_time, idd - iout) / duration
     supply  = integral(cut_time, vdd) / duration
+    if logic is None:
+        return circuit, 0.0
     _, logic_current = logic_means(logic, start, stop, supply, label)
     return circuit, logic_current
 
@@ -66,19 +68,21 @@ def measure(vectors, logic, pause, running, pause_periods=64, frame_periods=4096
     i_run   = circuit_run + logic_run
     i_vout  = frame(i_pause, i_run)
     i_logic = frame(logic_pause, logic_run)
-    return [
+    figures = [
         ("ipause_ua",  i_pause * 1e6),
         ("irun_ua",    i_run * 1e6),
         ("ivout_ua",   i_vout * 1e6),
-        ("ilogic_ua",  i_logic * 1e6),
-        ("ianalog_ua", (i_vout - i_logic) * 1e6),
     ]
+    if logic is not None:
+        figures += [("ilogic_ua",  i_logic * 1e6),
+                    ("ianalog_ua", (i_vout - i_logic) * 1e6)]
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Frame-mean current drawn from the storage node.")
     parser.add_argument("--raw",           required=True, help="raw file (time vout vdd iout idd), relative to $SIGNOFF_DIR")
-    parser.add_argument("--logic-raw",     required=True, help="logic run's raw file (time vdd idd), relative to $SIGNOFF_DIR")
+    parser.add_argument("--logic-raw",     default=None, help="logic run's raw file (time vdd idd), relative to $SIGNOFF_DIR")
     parser.add_argument("--pause-us",      required=True, type=float, nargs=2, metavar=("START", "STOP"),
                         help="window inside the pause")
     parser.add_argument("--run-us",        required=True, type=float, nargs=2, metavar=("START", "STOP"),
@@ -88,7 +92,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     vectors = read_transient(run_path(options.raw), VECTORS)
-    logic = read_logic(options.logic_raw)
+    logic = None if options.logic_raw is None else read_logic(options.logic_raw)
     pause = tuple(value * 1e-6 for value in options.pause_us)
     running = tuple(value * 1e-6 for value in options.run_us)
     report(measure(vectors, logic, pause, running, options.pause_periods, options.frame_periods,

@@ -31,27 +31,21 @@ def spice_name(name):
 
 
 def net_names(module, ports):
-    """One name per bit: the port name, else the shortest public net name."""
+    """One name per bit: the port name, else a public net name, else netN."""
     names = {}
     for port in ports:
         bits = module["ports"][port]["bits"]
         if len(bits) != 1:
             raise SystemExit(f"port {port} is {len(bits)} bits wide; expected one")
         names[bits[0]] = port
-    candidates = sorted(module["netnames"].items(),
-                        key=lambda item: (item[1].get("hide_name", 0), len(item[0]), item[0]))
-    for name, net in candidates:
+    public = sorted((name, net) for name, net in module["netnames"].items()
+                    if not net.get("hide_name", 0))
+    for name, net in public:
         for index, bit in enumerate(net["bits"]):
             if isinstance(bit, str) or bit in names:
                 continue
             suffix = f"_{index}" if len(net["bits"]) > 1 else ""
-            base = spice_name(name) + suffix
-            names[bit] = base if not net.get("hide_name", 0) else f"n{bit}"
-    used = {}
-    for bit, name in names.items():
-        if name in used and used[name] != bit:
-            names[bit] = f"{name}_n{bit}"
-        used[names[bit]] = bit
+            names[bit] = spice_name(name) + suffix
     return names
 
 
@@ -65,8 +59,21 @@ def main(argv):
 
     ports = list(module["ports"])
     names = net_names(module, ports)
+    used = set(names.values())
+    count = 0
     floating = 0
     lines = []
+
+    # Internal nets are numbered in order of first use, so the text does not
+    # follow Yosys's internal numbering from one run to the next.
+    def internal(bit):
+        nonlocal count
+        if bit not in names:
+            while f"net{count}" in used:
+                count += 1
+            names[bit] = f"net{count}"
+            used.add(names[bit])
+        return names[bit]
 
     for instance, cell in sorted(module["cells"].items(),
                                  key=lambda item: (len(item[0]), item[0])):
@@ -89,7 +96,7 @@ def main(argv):
             if isinstance(bit, str):
                 raise SystemExit(f"pin {pin} of {instance} ({kind}) is tied to '{bit}'; "
                                  "constants must come from tie cells")
-            nodes.append(names[bit])
+            nodes.append(internal(bit))
         lines.append(f"X{spice_name(instance)} {' '.join(nodes)} {kind}")
 
     header = [

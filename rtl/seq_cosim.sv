@@ -10,10 +10,20 @@ module seq_cosim (
   input  logic [2:0] pins_in,
   output logic [4:0] pins_out
 );
+  // The input bridge reports x while a pin sits between its two thresholds.
+  // Each pin keeps its last level until it reaches the other threshold, as a
+  // Schmitt input would; an x edge on CLK would otherwise clock the flops
+  // twice per edge.
+  logic [2:0] pins_held = 3'b000;
+
+  always @(pins_in)
+    for (int bit_index = 0; bit_index < 3; bit_index++)
+      if (!$isunknown(pins_in[bit_index])) pins_held[bit_index] = pins_in[bit_index];
+
   seq core (
-    .CLK    (pins_in[2]),
-    .RST_N  (pins_in[1]),
-    .CMP    (pins_in[0]),
+    .CLK    (pins_held[2]),
+    .RST_N  (pins_held[1]),
+    .CMP    (pins_held[0]),
     .FIRE   (pins_out[4]),
     .DIV_EN (pins_out[3]),
     .SAMPLE (pins_out[2]),

@@ -15,6 +15,8 @@ hierarchy -check -top seq
 # ---- map ----
 synth -top seq -flatten
 dfflibmap -liberty $liberty
+# dfflibmap gives each falling-edge flop its own CLK inverter; merge them
+# so that one inverter drives every flop and both clock gates.
 opt_merge
 abc -liberty $liberty
 opt_clean -purge
@@ -25,8 +27,8 @@ insbuf -buf sg13g2_buf_1 A X
 splitnets -ports
 opt_clean -purge
 check -assert -noinit -mapped
+# Tcl's own rename shadows the Yosys command here.
 yosys rename -enumerate -pattern cell% t:*
-yosys rename -enumerate -pattern net% w:*
 
 # ---- write ----
 tee -o $out/seq_stat.txt stat -liberty $liberty

@@ -175,9 +175,12 @@ def test_missing_logic_file_fails(tmp_path, run_tool):
     cli_fails(tmp_path, run_tool, main_record(), None, "no such raw file")
 
 
-def test_missing_logic_option_fails(tmp_path, run_tool):
-    cli_fails(tmp_path, run_tool, main_record(), seq_record(), "--logic-raw",
-              arguments=("--raw", "idle.raw", "--pause-us", 8, 128, "--run-us", 140, 212))
+def test_without_logic_record_counts_the_circuit_alone():
+    with_logic = dict(measure(bare(main_record()), bare(seq_record()), PAUSE, RUN))
+    alone = dict(measure(bare(main_record()), None, PAUSE, RUN))
+    assert "ilogic_ua" not in alone
+    assert alone["ivout_ua"] == pytest.approx(with_logic["ianalog_ua"], rel=1e-9)
+    assert alone["ivout_ua"] < with_logic["ivout_ua"]
 
 
 def test_missing_logic_vector_fails(tmp_path, run_tool):

@@ -6,6 +6,7 @@ on every CLK fall beside the 6-bit prescaler. In seq_tran at tt this drew
 which scales past the 0.2 uA idle budget at fast (1.3 V, 85 C) before any
 leakage.
 
-Fix: the output flops sit behind a second sg13g2_lgcp_1 gate, enabled from
-the edge that starts period 56 to the one that starts period 64 and through
-a passed run. A skipped run now clocks the prescaler and the two gates only.
+Fix: the output flops sit behind a second sg13g2_lgcp_1 gate, enabled for
+the edge that starts period 0, from the edge that starts period 56 to the
+one that starts period 64, and through a passed run. A skipped run now
+clocks the prescaler and the two gates only.

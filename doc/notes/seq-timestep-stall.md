@@ -1,14 +1,15 @@
-# seq: transient stalls at CLK edges in the cell netlist
+# seq: the cell netlist in ngspice stalls and flips latches
 
-seq_tran on the mapped netlist stopped with "timestep too small" at a CLK
-or RST_N edge (tt near 30 to 170 us, slow at 4.5 us), naming the node fed
-through 1 kohm. A bench of two sg13g2_dfrbpq_1 failed the same way in 3 of
-6 runs. The solver entered each edge after steps of up to 1 us, then cut
-the step to 1e-18 s without Newton converging. Tighter or looser tolerances,
-gear, KLU, pivrel and rshunt each moved the failure but none removed it.
+seq_tran on the mapped netlist stopped with "timestep too small" at CLK or
+RST_N edges. A bench of two sg13g2_dfrbpq_1 failed in 8 of 18 runs with the
+kit's model cards; with swigate = 0 in a private copy of the cards (gate
+current off) it passed 18 of 18, so the PSP gate-current model stalls
+Newton. Tolerances, gear, KLU, pivrel and rshunt only moved the failures.
 
-Fix: the deck adds dummy PWL sources whose corners, repeated every period,
-force steps of 0.5 to 2 ns through the first 8 ns of each CLK and CMP edge
-(and along the RST_N ramp). The two-flop bench then passed 9 of 9 runs
-over tt, slow and fast, and seq_tran runs at tt and slow. Runs take longer
-(about 10 minutes for 400 us at tt on one thread).
+Dummy PWL breakpoints that force 0.5 to 2 ns steps into each CLK and CMP
+edge carry the run through at tt (57 pulses, no errors, 10 minutes for
+400 us), but at fast the prescaler missed toggles, which a rerun with
+20 ps steps through each CLK fall did not show: steps that span a latch
+flip can land on the wrong state. Correct cell-level runs need steps of
+tens of picoseconds through every edge, so the whole-circuit benches run
+the sequencer in Icarus (d_cosim) behind transistor buffers.
