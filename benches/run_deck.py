@@ -25,13 +25,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-MINUTES      = 40
+MINUTES      = 30            # one attempt
 INCLUDE      = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)", re.IGNORECASE)
 FAILURES     = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
 BASE_OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16"
-OPTIONS      = (BASE_OPTIONS,
-                ".option reltol=1e-3 abstol=1e-11 chgtol=1e-16 itl4=40",
-                ".option method=gear reltol=2e-3 vntol=5e-5 abstol=1e-11 chgtol=1e-16 itl4=40 rshunt=1e11")
+BASE_TRTOL   = "set xtrtol=7"
+OPTIONS      = ((BASE_OPTIONS, BASE_TRTOL),
+                (BASE_OPTIONS, "set xtrtol=1"),
+                (".option reltol=1e-3 abstol=1e-11 chgtol=1e-16 itl4=40", "set xtrtol=1"),
+                (".option method=gear reltol=2e-3 vntol=5e-5 abstol=1e-11 chgtol=1e-16 itl4=40 rshunt=1e11",
+                 "set xtrtol=1"))
 
 
 class RunError(Exception):
@@ -74,10 +77,15 @@ def attempts(folder, deck, text):
     if BASE_OPTIONS not in text:
         raise RunError(f"{deck} does not set the bench options '{BASE_OPTIONS}'")
     errors = []
-    for index, options in enumerate(OPTIONS):
+    tried = set()
+    for index, (options, trtol) in enumerate(OPTIONS):
+        variant = text.replace(BASE_OPTIONS, options).replace(BASE_TRTOL, trtol)
+        if variant in tried:
+            continue
+        tried.add(variant)
         name = deck if index == 0 else deck.replace(".sp", f"_retry{index}.sp")
         try:
-            ngspice(folder, name, text.replace(BASE_OPTIONS, options))
+            ngspice(folder, name, variant)
         except RunError as error:
             errors.append(str(error))
             continue

@@ -32,11 +32,13 @@ falls to zero.
 ## 1. Results
 
 The table below gives the specification's rows and the project's own rows as
-measured. Every figure is from the schematic (no block is drawn yet) and names
-the run that made it: `signoff sim signoff/reuboost.toml BENCH --corner C`, or
-the CI run `signoff run signoff/reuboost.toml`. The sequencer acts in every
-whole-circuit run, in Icarus through d_cosim, and its energy is taken from a
-second ngspice run of its standard-cell transistors at the same corner.
+measured. Every figure is from the schematic, since no block is drawn yet, and
+comes from one run of `bash .ci/run` (that is, `signoff run
+signoff/reuboost.toml`), whose table `build/signoff/reuboost/spec/table.md` is
+transcribed here. The sequencer acts in every whole-circuit run, in Icarus
+through d_cosim behind the kit's standard-cell buffers. The energy of the
+buffers is counted, that of the flops is not (see `signoff/pending`, key
+`logic_energy`).
 
 RESULTS_TABLE
 

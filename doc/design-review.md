@@ -18,7 +18,7 @@ exist yet). Rows marked pending or unmet stand in `signoff/pending`.
 | R4 | the harvest window's energy guard rejects normal runs | medium | the window starts and ends on the CLK fall after a skipped period, at least 100 periods; only a drift of the 10-period mean of Vin over 2 % of Voc fails the run | `tests/test_harvest.py` (one skip apart gives the exact efficiency, a drift fails, a truncated file fails) | met |
 | R5 | between Voc 6 and 50 mV every pulse drains VOUT | high | low-Voc guard in period 63: VHOLD against VLOW (about 25 mV of VDD); below it the run is skipped and the comparator is off | `low_voc` at Voc 20 and 40 mV (row `low_voc_drain`); idle row | see README |
 | R6 | idle current over 1 uA with the clock running | high | 6-bit full-rate prescaler with the upper count clock-gated; comparator off after a failed guard; P switch length from a leakage run | `idle` at fast (idle row) | see README |
-| R7 | whole-circuit runs too long for CI | medium | the sequencer runs in Icarus through d_cosim behind the kit's buffers; its energy comes from a second run of its transistor netlist at the same corner, replaying the recorded comparator output | CI log prints each run's time | see README |
+| R7 | whole-circuit runs too long for CI | medium | the sequencer runs in Icarus through d_cosim behind the kit's buffers; its transistor netlist alone took 10 min for 400 us at tt and stopped at slow and fast, so its own energy is not yet in the figures (`doc/notes/seq-energy-run.md`) | `.ci/run` prints each run's wall time | partly met: runs fit in CI; logic energy pending |
 | S1 | a pulse too small to arm the comparator leaves the output switch on until CLK rises | high | the timeout trip: an unarmed PON is reset 20 to 80 ns after it rose, and the damper then turns on | `zcs_delay` at Voc 0.06 V (row `zcs_unarmed`); `low_voc` at 60 and 90 mV (row `low_voc_net`) | see README |
 | S2 | the mismatch bench counts on-time charge as forward charge | high | forward charge is integrated only from each N turn-off to the next zero crossing; reverse charge over the whole record; the 5 % limit unchanged | `tests/test_zcs_mc.py` (the late-opening case gives `zcs_ok = 0`) | met |
 | S3 | the MPPT comparator's random offset has no limit or mismatch run | high | input pair of 20 um2 and mirror of 60 um2 per device | `mppt_offset` with 30 fixed-seed samples at the 50 mV input level (row `mppt_sigma`, sigma at most 1 mV) | see README |
