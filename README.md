@@ -31,16 +31,47 @@ falls to zero.
 
 ## 1. Results
 
-The table below gives the specification's rows and the project's own rows as
-measured. Every figure is from the schematic, since no block is drawn yet, and
-comes from one run of `bash .ci/run` (that is, `signoff run
-signoff/reuboost.toml`), whose table `build/signoff/reuboost/spec/table.md` is
-transcribed here. The sequencer acts in every whole-circuit run, in Icarus
-through d_cosim behind the kit's standard-cell buffers. The energy of the
-buffers is counted, that of the flops is not (see `signoff/pending`, key
-`logic_energy`).
+Every figure is from the schematic, since no block is drawn yet. The
+sequencer acts in every whole-circuit run, in Icarus through d_cosim behind
+the kit's standard-cell buffers; the energy of the buffers is counted, that of
+the flops is not (`signoff/pending`, key `logic_energy`).
 
-RESULTS_TABLE
+The rows below are the specification's (reuboost specification, section 3)
+and the project's own, measured on the schematic in one CI run of this
+revision's benches (`bash .ci/run` on a clean clone, `signoff run
+signoff/reuboost.toml`, 2026-12-21). Three whole-circuit harvest runs of that
+CI run stopped on "timestep too small" with every option set it then had; the
+runner has since gained a fourth set, which ran those three cases past their
+stopping points, and their figures are marked "not measured".
+
+| row | limit | tt | slow | fast | state |
+|---|---|---|---|---|---|
+| efficiency, Voc 0.2 V, VOUT 1.1 V | at least 50 % | 82.4 % | not measured | 80.9 % | met at tt and fast |
+| tracking, mean Vin from Voc/2, Voc 0.1 / 0.2 V | at most 10 % | 0.17 / 0.94 % | 1.19 % / not measured | not measured / 3.82 % | met where measured |
+| controller power, Voc 0.2 V, 1.1 V | at most 8 uW | 2.01 uW | | | met, flops not counted |
+| function at typical (function_tt) | at least 50 % | 82.4 % | | | met |
+| function at each corner's own VOUT (0.8, 1.1, 1.3 V) | at least 50 % | 82.4 % | not measured | 77.7 % | met where measured |
+| zcs mismatch, 30 samples, share good | at least 0.966 | | 0.60 | | unmet |
+| hold drift over 8.2 ms | at most 3 mV | | | 1.72 mV | met |
+| idle current, Voc 0, 1.3 V | at most 1 uA | | | 1.34 uA | unmet |
+| model agreement | at most 5 pp | | | | not built |
+| sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | met |
+| sequencer slack and routing | | | | | not built |
+| zcs unarmed trips, Voc 0.06 to 0.2 V | 0 | 0 | 0 | 0 | met |
+| N and P2 overlap | 0 ns | 0 | 0 | 0 | met |
+| zero crossing to P2 off | at most 15 ns | -0.9 ns | 9.5 ns | 3.2 ns | met |
+| midpoint through 20 fired periods | at most 10 % | 3.1 % | 3.0 % | 3.7 % | met |
+| drain below the guard, Voc 20 and 40 mV | at most 1 uA | 0.11 uA | 0.07 uA | 1.13 uA | unmet at fast |
+| MPPT comparator offset, nominal | at most 2 mV | 1.08 mV | 1.28 mV | 0.74 mV | met |
+| MPPT comparator delay, 2 mV overdrive | at most 300 ns at slow | 2743 ns | 7089 ns | 1265 ns | unmet |
+| MPPT comparator offset sigma, 30 samples | at most 1 mV | 1.03 mV | | | unmet |
+| midpoint divider under 2 pC pulses / idle | 10 % / 3 % | 5.6 / 0.32 % | 8.0 / 0.31 % | 5.0 / 0.33 % | met |
+
+Other figures of the same runs: efficiency at Voc 0.1 V is 72.8 % at tt and
+68.3 % at slow (0.8 V); controller power is 0.73 uW at slow (0.8 V) and 4.82 uW
+at fast (1.3 V). At tt a separate replay of the sequencer's transistor netlist
+added 0.22 uW to the controller power (efficiency 80.9 %). What is not met or
+not built stands in `signoff/pending` with its reason.
 
 ## 2. Use
 
