@@ -8,7 +8,7 @@
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=1
 save v(vin) v(clk) v(xdut.fire) v(xdut.cmp) i(vout) i(vdd) v(vout) v(vdd)
 tran 1n 410u 0 50n uic
 let fire = v(xdut.fire)

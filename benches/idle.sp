@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=1
 save i(vout) i(vdd) v(vout) v(vdd) v(xdut.fire) v(xdut.cmp)
 tran 1n 214u 0 50n uic
 let iout = i(vout)

@@ -29,12 +29,12 @@ MINUTES      = 30            # one attempt
 INCLUDE      = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)", re.IGNORECASE)
 FAILURES     = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
 BASE_OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16"
-BASE_TRTOL   = "set xtrtol=7"
+BASE_TRTOL   = "set xtrtol=1"
 OPTIONS      = ((BASE_OPTIONS, BASE_TRTOL),
-                (BASE_OPTIONS, "set xtrtol=1"),
-                (".option reltol=1e-3 abstol=1e-11 chgtol=1e-16 itl4=40", "set xtrtol=1"),
+                (".option reltol=1e-3 abstol=1e-11 chgtol=1e-16 itl4=40", BASE_TRTOL),
                 (".option method=gear reltol=2e-3 vntol=5e-5 abstol=1e-11 chgtol=1e-16 itl4=40 rshunt=1e11",
-                 "set xtrtol=1"))
+                 BASE_TRTOL),
+                (BASE_OPTIONS, "set xtrtol=7"))
 
 
 class RunError(Exception):

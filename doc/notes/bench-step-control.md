@@ -27,14 +27,16 @@ about four time points.
 turns on (ngspice names no node, or VIN), and near the zero crossing (LXL).
 No option set ran every case, and a run that stops does so at the same
 time point when it is repeated. `benches/run_deck.py` therefore runs a deck
-with the options above and, only when ngspice stops, again: with the XSPICE
-truncation tolerance back at ngspice's own value for circuits with d_cosim
-(xtrtol 1 in place of 7), then with the trapezoidal rule and itl4 = 40, then
-with gear at reltol 2e-3, vntol 50 uV, itl4 = 40 and 100 Gohm from every node
-to ground. In the first whole-circuit CI run, with only the first, third and
-fourth sets, 5 of 8 harvest runs needed a retry and 3 stopped with all three;
-the case at tt that stopped at 139.001 us with xtrtol 7 ran past it with
-xtrtol 1. Each attempt's deck and log stay in the run folder and the set used
+with the options above and, only when ngspice stops, again: with the
+trapezoidal rule and itl4 = 40, then with gear at reltol 2e-3, vntol 50 uV,
+itl4 = 40 and 100 Gohm from every node to ground, and last with the XSPICE
+truncation tolerance at 7. The whole-circuit decks keep that tolerance at
+ngspice's own value for circuits with d_cosim (xtrtol 1): in the first
+whole-circuit CI run, with xtrtol 7 for speed, 5 of 8 harvest runs needed a
+retry and 3 stopped with every set; rerun with xtrtol 1, all four cases
+that had stopped (tt, slow at 0.8 and 1.1 V, fast at Voc 0.1 V) ran through,
+and at tt it gave 82.36 % against 82.36 % from the trapezoidal retry, in
+about twice the time. Each attempt's deck and log stay in the run folder and the set used
 is printed as `options_set`. The d_cosim bridges of the sequencer had 10 ps delays and one threshold
 at VDD/2, which force steps of that size at every clock edge; they now have
 1 ns delays and thresholds at 0.3 and 0.7 VDD.
