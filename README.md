@@ -29,6 +29,22 @@ falls to zero.
    core (to be drawn) = psw + hdiv + zcs
 ```
 
+The top cell `reuboost` has these ports:
+
+| port | direction | function |
+|---|---|---|
+| VIN | input | generator side of the inductor, after the 220 nF input capacitor |
+| LX | inout | switching node, inductor to the N and P switches |
+| VOUT | output | storage node, the P switch and its well |
+| VDD | supply | controller supply, tied to VOUT on the board |
+| VSS | ground | |
+| CLK | input | 0.5 MHz clock, 0 to VDD; N is on in its high half when FIRE is set |
+| RST_N | input | active-low reset; the frame starts with the pause |
+
+Inside, psw takes DAMP besides the ports of the plan, because the midpoint
+clamp must open with the N command and stay open until the output switch has
+turned off again (design review R2).
+
 ## 1. Results
 
 Every figure is from the schematic, since no block is drawn yet. The
@@ -102,7 +118,7 @@ means that everything that failed stands in `signoff/pending`.
 | `ip/` | one SPICE subcircuit a block: lsw, psw, hdiv, zcs, foc_sh, mppt_cmp, and the levels core and reuboost |
 | `rtl/` | the sequencer `seq.sv`, its synthesis script and netlist writer, its d_cosim wrapper |
 | `tb/` | the sequencer's self-checking testbench and reset test |
-| `benches/` | ngspice decks, the board around the circuit (`whole.inc`, `stage.inc`) and the runner of the whole-circuit benches |
+| `benches/` | ngspice decks, the board around the circuit (`whole.inc`, `stage.inc`), the generated step-control sources, and `run_deck.py`, which reruns a deck with other ngspice options when ngspice stops |
 | `meas/` | measurement scripts (Python, numpy) run after the decks |
 | `tests/` | pytest tests of the measurement scripts; inputs the project writes are in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
