@@ -53,43 +53,39 @@ the kit's standard-cell buffers; the energy of the buffers is counted, that of
 the flops is not (`signoff/pending`, key `logic_energy`).
 
 The rows below are the specification's (reuboost specification, section 3)
-and the project's own, measured on the schematic in one CI run of this
-revision's benches (`bash .ci/run` on a clean clone, `signoff run
-signoff/reuboost.toml`, 2026-12-21). Three whole-circuit harvest runs of that
-CI run stopped on "timestep too small" with every option set it then had. The
-same three decks were then run by hand with the option set that the runner now
-tries first (XSPICE truncation tolerance 1, `doc/notes/bench-step-control.md`),
-and their figures are marked "rerun".
+and the project's own, measured on the schematic in the CI run of this
+revision (`bash .ci/run` on a clean clone, `signoff run signoff/reuboost.toml`,
+2026-12-21, 35 minutes on 8 cores, verdict SIGNOFF OPEN).
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| efficiency, Voc 0.2 V, VOUT 1.1 V | at least 50 % | 82.4 % | 83.5 % (rerun) | 80.9 % | met |
-| tracking, mean Vin from Voc/2, Voc 0.1 / 0.2 V | at most 10 % | 0.17 / 0.94 % | 1.19 / 2.90 % (rerun) | 3.38 % (rerun) / 3.82 % | met |
-| controller power, Voc 0.2 V, 1.1 V | at most 8 uW | 2.01 uW | | | met, flops not counted |
+| efficiency, Voc 0.2 V, VOUT 1.1 V | at least 50 % | 82.4 % | 83.5 % | 80.2 % | met |
+| tracking, mean Vin from Voc/2, Voc 0.1 / 0.2 V | at most 10 % | 0.20 / 0.94 % | 1.19 / 2.90 % | 3.38 / 3.90 % | met |
+| controller power, Voc 0.2 V, 1.1 V | at most 8 uW | 2.13 uW | | | met, flops not counted |
 | function at typical (function_tt) | at least 50 % | 82.4 % | | | met |
-| function at each corner's own VOUT (0.8, 1.1, 1.3 V) | at least 50 % | 82.4 % | 74.3 % (rerun) | 77.7 % | met |
+| function at each corner's own VOUT (0.8, 1.1, 1.3 V) | at least 50 % | 82.4 % | 74.3 % | 77.9 % | met |
 | zcs mismatch, 30 samples, share good | at least 0.966 | | 0.60 | | unmet |
 | hold drift over 8.2 ms | at most 3 mV | | | 1.72 mV | met |
-| idle current, Voc 0, 1.3 V | at most 1 uA | | | 1.34 uA | unmet |
+| idle current, Voc 0, 1.3 V | at most 1 uA | | | 1.33 uA | unmet |
 | model agreement | at most 5 pp | | | | not built |
 | sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | met |
 | sequencer slack and routing | | | | | not built |
 | zcs unarmed trips, Voc 0.06 to 0.2 V | 0 | 0 | 0 | 0 | met |
 | N and P2 overlap | 0 ns | 0 | 0 | 0 | met |
-| zero crossing to P2 off | at most 15 ns | -0.9 ns | 9.5 ns | 3.2 ns | met |
+| zero crossing to P2 off | at most 15 ns | -0.6 ns | 9.5 ns | 3.2 ns | met |
 | midpoint through 20 fired periods | at most 10 % | 3.1 % | 3.0 % | 3.7 % | met |
-| drain below the guard, Voc 20 and 40 mV | at most 1 uA | 0.11 uA | 0.07 uA | 1.14 uA | unmet at fast |
-| net power above the guard, Voc 60 and 90 mV | at least 0 uW | 3.6 uW / not measured | 5.1 / 13.9 uW | -1.48 / 4.7 uW | unmet at fast |
+| drain below the guard, Voc 20 and 40 mV | at most 1 uA | 0.11 uA | 0.07 uA | 1.12 uA | unmet at fast |
+| net power above the guard, Voc 60 and 90 mV | at least 0 uW | 4.3 / 14.5 uW | 5.0 / 13.9 uW | -1.46 / 5.1 uW | unmet at fast |
 | MPPT comparator offset, nominal | at most 2 mV | 1.08 mV | 1.28 mV | 0.74 mV | met |
 | MPPT comparator delay, 2 mV overdrive | at most 300 ns at slow | 2743 ns | 7089 ns | 1265 ns | unmet |
 | MPPT comparator offset sigma, 30 samples | at most 1 mV | 1.05 mV | | | unmet |
 | midpoint divider under 2 pC pulses / idle | 10 % / 3 % | 5.6 / 0.32 % | 8.0 / 0.31 % | 5.0 / 0.33 % | met |
 
-Other figures of the same runs: efficiency at Voc 0.1 V is 72.8 % at tt,
-68.3 % at slow (0.8 V) and 37.6 % at fast (1.3 V, rerun), where the controller
-draws 7.3 uW; controller power at Voc 0.2 V is 0.73 uW at slow (0.8 V) and
-4.82 uW at fast (1.3 V). At tt a separate replay of the sequencer's transistor netlist
-added 0.22 uW to the controller power (efficiency 80.9 %). What is not met or
+Other figures of the same run: efficiency at Voc 0.1 V is 73.0 % at tt,
+68.3 % at slow (0.8 V) and 37.6 % at fast (1.3 V), where the controller draws
+7.3 uW; controller power at Voc 0.2 V is 0.82 uW at slow (0.8 V) and 4.81 uW at
+fast (1.3 V). In an earlier revision at tt, a separate replay of the
+sequencer's transistor netlist added 0.22 uW to the controller power. What is not met or
 not built stands in `signoff/pending` with its reason.
 
 ## 2. Use
