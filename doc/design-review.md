@@ -16,8 +16,8 @@ exist yet). Rows marked pending or unmet stand in `signoff/pending`.
 | R2 | N and P conduct together at fast; the MID clamp is closed while LX rises at slow | high | PON is set from NOFF, the N gate sensed below about 0.3 V; the clamp follows NG or the damper, so it opens with the N command | `zcs_delay` (rows `zcs_overlap`, `vh_switching`) | met: no overlap, midpoint within 3.7 % |
 | R3 | tracking misses 10 % at Voc 0.1 V | high | divider ratio 0.467; comparator offset +1.1 mV at tt | `mppt_offset` (rows `mppt_voff`, `mppt_delay`, `mppt_sigma`); tracking row | tracking met (at most 3.8 %); comparator delay unmet (7.1 us at slow) |
 | R4 | the harvest window's energy guard rejects normal runs | medium | the window starts and ends on the CLK fall after a skipped period, at least 100 periods; only a drift of the 10-period mean of Vin over 2 % of Voc fails the run | `tests/test_harvest.py` (one skip apart gives the exact efficiency, a drift fails, a truncated file fails) | met |
-| R5 | between Voc 6 and 50 mV every pulse drains VOUT | high | low-Voc guard in period 63: VHOLD against VLOW (about 25 mV of VDD); below it the run is skipped and the comparator is off | `low_voc` at Voc 20 and 40 mV (row `low_voc_drain`); idle row | no pulse fires below the guard at any corner; the drain is unmet at fast (1.14 uA, output-switch leakage) |
-| R6 | idle current over 1 uA with the clock running | high | 6-bit full-rate prescaler with the upper count clock-gated; comparator off after a failed guard; P switch length from a leakage run | `idle` at fast (idle row) | unmet: 1.34 uA without the sequencer's flops |
+| R5 | between Voc 6 and 50 mV every pulse drains VOUT | high | low-Voc guard in period 63: VHOLD against VLOW (about 25 mV of VDD); below it the run is skipped and the comparator is off | `low_voc` at Voc 20 and 40 mV (row `low_voc_drain`); idle row | no pulse fires below the guard at any corner; the drain is unmet at fast (1.12 uA, output-switch leakage) |
+| R6 | idle current over 1 uA with the clock running | high | 6-bit full-rate prescaler with the upper count clock-gated; comparator off after a failed guard; P switch length from a leakage run | `idle` at fast (idle row) | unmet: 1.33 uA without the sequencer's flops |
 | R7 | whole-circuit runs too long for CI | medium | the sequencer runs in Icarus through d_cosim behind the kit's buffers; its transistor netlist alone took 10 min for 400 us at tt and stopped at slow and fast, so its own energy is not yet in the figures (`doc/notes/seq-energy-run.md`) | `.ci/run` prints each run's wall time | partly met: runs fit in CI; logic energy pending |
 | S1 | a pulse too small to arm the comparator leaves the output switch on until CLK rises | high | the timeout trip: an unarmed PON is reset 20 to 80 ns after it rose, and the damper then turns on | `zcs_delay` at Voc 0.06 V (row `zcs_unarmed`); `low_voc` at 60 and 90 mV (row `low_voc_net`) | no unarmed trip at 60 mV; net power unmet at fast, 60 mV, where the guard skips the run |
 | S2 | the mismatch bench counts on-time charge as forward charge | high | forward charge is integrated only from each N turn-off to the next zero crossing; reverse charge over the whole record; the 5 % limit unchanged | `tests/test_zcs_mc.py` (the late-opening case gives `zcs_ok = 0`) | met |
