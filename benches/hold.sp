@@ -30,8 +30,8 @@ rgrd   grdg   grd    1k
 rmen   meng   men    1k
 
 * device under test and its comparator load
-xsh    vin    vhold  vlow   div    smp   vdd   0    foc_sh
-xcmp   vin    vlow   vhold  grd    men   vdd   0    cmp    mppt_cmp
+xsh    vin    vhold  vlow   div    smp   vdd   0    ibl    foc_sh
+xcmp   vin    vlow   vhold  grd    men   vdd   0    cmp    ibm    mppt_cmp
 ccmp   cmp    0      5f
 
 .ic v(vin)={0.45*voc} v(vhold)=0

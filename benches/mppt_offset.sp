@@ -21,7 +21,7 @@ vbase  vbase  0      pwl(0 0.04  20u 0.04  220u 0.06  230u 0.06  232u {voc/2-0.0
 vtrim  vin    vbase  0
 
 * device and its sequencer load
-xdut   vin    vlow   vhold  guard  men  vdd  0  cmp  mppt_cmp
+xdut   vin    vlow   vhold  guard  men  vdd  0  cmp  ibm  mppt_cmp
 ccmp   cmp    0      5f
 
 .save v(vdd) v(vin) v(vbase) v(vhold) v(cmp) i(vdd)

@@ -23,8 +23,10 @@ Vrst  rsts  0    pwl(0 0 0.3u 0 0.302u {vdd})
 Rrst  rsts  rst_n 1k
 Vfir  fires 0    {vdd}
 Rfir  fires fire 1k
+Vmen  mens  0    {vdd}
+Rmen  mens  men  1k
 
-XCORE lx vout vdd 0 ng noff clk rst_n pon damp core
+XCORE lx vout vdd 0 ng noff clk rst_n pon damp men ibm ibl core
 XLSW  lx vin vdd 0 clk fire pon damp ng noff lsw
 XCLX  lx   0 cparasitic c=150f
 XCVO  vout 0 cparasitic c=150f

@@ -2,9 +2,10 @@
 * core.spice -- drawn core: output switch, midpoint divider, zcs
 * ============================================================================
 
-.subckt core LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP
-XPSW  LX VOUT VH VDD VSS PON NG DAMP          psw
-XHDIV VDD VH VSS CLK                          hdiv
-XZCS  LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP zcs
+.subckt core LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP MEN IBM IBL
+XPSW  LX VOUT VH VDD VSS PON NG DAMP              psw
+XHDIV VDD VH VSS CLK                              hdiv
+XZCS  LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP IBZ zcs
+XIREF MEN VDD VSS IBZ IBM IBL                     iref
 XCVH  VH VSS cparasitic c=40f
 .ends core

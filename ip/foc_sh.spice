@@ -4,7 +4,7 @@
 * Sample switch at minimum length: in this kit the halo raises the threshold
 * at L = 0.13 um, so 0.3/0.13 leaks 1.6 pA at fast where 0.15/1 leaks 32 pA.
 
-.subckt foc_sh VIN VHOLD VLOW DIV_EN SAMPLE VDD VSS
+.subckt foc_sh VIN VHOLD VLOW DIV_EN SAMPLE VDD VSS IBL
 
 * divider, 9 over 8 segments of 1x7 um (about 10 kohm each)
 xrtop  VIN   tap   VSS  rhigh w=1u l=7u b=8

@@ -4,7 +4,7 @@
 * The input pair's wells sit on its tail, which cuts the gate current into
 * VHOLD at fast from 7 pA to 2 pA.
 
-.subckt mppt_cmp VIN VLOW VHOLD GUARD MEN VDD VSS CMP
+.subckt mppt_cmp VIN VLOW VHOLD GUARD MEN VDD VSS CMP IBM
 
 * control inverters
 xmi_p  men_n    MEN    VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1

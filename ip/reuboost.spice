@@ -5,12 +5,12 @@
 .subckt reuboost VIN LX VOUT VDD VSS CLK RST_N
 
 * power stage
-XCORE LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP      core
-XLSW  LX VIN VDD VSS CLK FIRE PON DAMP NG NOFF        lsw
+XCORE LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP MEN IBM IBL  core
+XLSW  LX VIN VDD VSS CLK FIRE PON DAMP NG NOFF                 lsw
 
 * tracking loop
-XFOC  VIN VHOLD VLOW DIV_EN SAMPLE VDD VSS            foc_sh
-XCMP  VIN VLOW VHOLD GUARD MEN VDD VSS CMP            mppt_cmp
+XFOC  VIN VHOLD VLOW DIV_EN SAMPLE VDD VSS IBL                 foc_sh
+XCMP  VIN VLOW VHOLD GUARD MEN VDD VSS CMP IBM                 mppt_cmp
 XSEQ  CLK RST_N CMP FIRE DIV_EN SAMPLE GUARD MEN VDD VSS seq
 
 * wire loads

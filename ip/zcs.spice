@@ -60,7 +60,7 @@ XI1   OUTA  OUTB  VDD VSS zcs_inv
 XI2   OUTB  OUT   VDD VSS zcs_inv
 .ends zcs_cmp
 
-.subckt zcs LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP
+.subckt zcs LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP IBZ
 
 * input phases
 XIRS  RST_N RST   VDD VSS zcs_inv
