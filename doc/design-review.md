@@ -1,10 +1,11 @@
 # reuboost design review record
 
 Two reviews of the plan were held by reading, before design work. The first
-found R1 to R7, the second found S1 to S3. Each fault is listed below with the
-fix taken into the design and the run or test that shows it. The state is the
-one of the runs listed in the README's table of results. All figures are from
-the schematic.
+found R1 to R7, the second found S1 to S3. A third review, of the first whole
+circuit, read its netlists, benches and CI figures and found F1 to F8. Each
+fault is listed below with the fix taken into the design and the run or test
+that shows it. The state is the one of the runs listed in the README's table
+of results. All figures are from the schematic.
 
 The table uses these states: met (the run shows the fault fixed), unmet (the
 run shows it is not, with the figure) and pending (the part or the run does not
