@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/seq.mk
 
 # ---- everything from source ----
-all: seq-netlist seq-cosim benches/steps.inc benches/steps_run.inc
+all: seq-netlist seq-preset seq-cosim benches/steps.inc benches/steps_run.inc
 
 # ---- main job: whole circuit at typical ----
 harvest: all

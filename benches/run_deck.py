@@ -4,7 +4,7 @@
 # ==============================================================================
 """Run a bench deck, again with other options if ngspice stops.
 
-usage: run_deck.py DECK -- MEASURE [ARGS ...]
+usage: run_deck.py DECK [--logic LOGIC_DECK] -- MEASURE [ARGS ...]
 
 ngspice stops now and then on 'timestep too small' where the power stage
 switches, at one corner and not another. The deck is therefore run with the
@@ -12,6 +12,13 @@ first of OPTIONS, and again with the next set only when a run stops; the log
 of every attempt is kept and the set used is printed as options_set. Any
 ngspice failure with every set fails the bench. MEASURE then reads the raw
 file that the deck wrote.
+
+With --logic, the whole-circuit deck also writes the co-simulated
+sequencer's pins (seq_pins.raw: clk vdd div_en men fire cmp), and LOGIC_DECK,
+the sequencer's cells alone (benches/seq_tran.sp), runs next at the same
+corner, so that MEASURE can add the cells' own charge, which the
+co-simulation draws from no supply. A deck that sets LOGIC_OPTIONS in place
+of BASE_OPTIONS gets the logic's option sets.
 
 Started by signoff as a command bench: SIGNOFF_DIR, SIGNOFF_HEADER and
 SIGNOFF_NETLIST name the run folder, the corner's model lines and the cells.
@@ -35,6 +42,21 @@ OPTIONS      = ((BASE_OPTIONS, BASE_TRTOL),
                 (".option method=gear reltol=2e-3 vntol=5e-5 abstol=1e-11 chgtol=1e-16 itl4=40 rshunt=1e11",
                  BASE_TRTOL),
                 (BASE_OPTIONS, "set xtrtol=7"))
+
+# ---- the sequencer's cells alone ----
+# No rshunt here: at slow the cells leak well under a nanoampere.
+LOGIC_OPTIONS = ".option reltol=1e-3 klu"
+LOGIC_SETS    = ((LOGIC_OPTIONS, ""),
+                 (".option reltol=1e-3 vntol=1e-5 klu", ""),
+                 (".option reltol=2e-3 klu", ""),
+                 (".option method=gear reltol=1e-3 klu", ""))
+
+# ---- co-simulated sequencer's pins in a whole-circuit deck ----
+PINS_RAW   = "seq_pins.raw"
+PINS_SAVE  = "save v(clk) v(vdd) v(xdut.div_en) v(xdut.men) v(xdut.fire) v(xdut.cmp)"
+PINS_WRITE = ("let clk = v(clk)", "let vdd = v(vdd)", "let div_en = v(xdut.div_en)",
+              "let men = v(xdut.men)", "let fire = v(xdut.fire)", "let cmp = v(xdut.cmp)",
+              f"write {PINS_RAW} clk vdd div_en men fire cmp")
 
 
 class RunError(Exception):
@@ -72,14 +94,20 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def attempts(folder, deck, text):
+def attempts(folder, deck, text, label="options_set"):
     """Run the deck with each option set in turn until one completes."""
-    if BASE_OPTIONS not in text:
-        raise RunError(f"{deck} does not set the bench options '{BASE_OPTIONS}'")
+    if BASE_OPTIONS in text:
+        base, sets = BASE_OPTIONS, OPTIONS
+    elif LOGIC_OPTIONS in text:
+        base, sets = LOGIC_OPTIONS, LOGIC_SETS
+    else:
+        raise RunError(f"{deck} sets neither the bench options '{BASE_OPTIONS}' nor '{LOGIC_OPTIONS}'")
     errors = []
     tried = set()
-    for index, (options, trtol) in enumerate(OPTIONS):
-        variant = text.replace(BASE_OPTIONS, options).replace(BASE_TRTOL, trtol)
+    for index, (options, trtol) in enumerate(sets):
+        variant = text.replace(base, options)
+        if trtol:
+            variant = variant.replace(BASE_TRTOL, trtol)
         if variant in tried:
             continue
         tried.add(variant)
@@ -89,7 +117,7 @@ def attempts(folder, deck, text):
         except RunError as error:
             errors.append(str(error))
             continue
-        print(f"options_set = {index}")
+        print(f"{label} = {index}")
         return
     raise RunError("; ".join(errors))
 
@@ -115,17 +143,53 @@ def header(title):
             f".include {environment('SIGNOFF_NETLIST')}"]
 
 
+def with_pins(lines, deck):
+    """The deck with the sequencer's pins saved and written to PINS_RAW."""
+    control = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(control) != 1 or len(ends) != 1 or ends[0] < control[0]:
+        raise RunError(f"{deck} has no single .control block to record the sequencer's pins in")
+    block = range(control[0] + 1, ends[0])
+    saves = [index for index in block if lines[index].split()[:1] == ["save"]]
+    writes = [index for index in block if lines[index].split()[:1] == ["write"]]
+    if not writes:
+        raise RunError(f"{deck} writes no raw file, so it is no whole-circuit deck")
+    lines = list(lines)
+    lines[writes[-1] + 1:writes[-1] + 1] = list(PINS_WRITE)
+    if saves:
+        lines.insert(saves[0] + 1, PINS_SAVE)
+    return lines
+
+
+def split(argv):
+    """DECK, LOGIC_DECK or None, MEASURE."""
+    usage = "usage: run_deck.py DECK [--logic LOGIC_DECK] -- MEASURE [ARGS ...]"
+    if "--" not in argv:
+        raise RunError(usage)
+    head, measure = argv[1:argv.index("--")], argv[argv.index("--") + 1:]
+    if len(head) == 1:
+        return head[0], None, measure
+    if len(head) == 3 and head[1] == "--logic":
+        return head[0], head[2], measure
+    raise RunError(usage)
+
+
 def main(argv):
-    if len(argv) < 4 or argv[2] != "--":
-        raise RunError("usage: run_deck.py DECK -- MEASURE [ARGS ...]")
-    deck = ROOT / argv[1]
-    measure = argv[3:]
+    deck, logic, measure = split(argv)
+    if not measure:
+        raise RunError("no MEASURE command after --")
     folder = Path(environment("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
 
-    body = expand(deck)
+    body = expand(ROOT / deck)
+    if logic is not None:
+        body = with_pins(body, deck)
     attempts(folder, "deck.sp", "\n".join(header(body[0]) + body[1:]) + "\n")
+    if logic is not None:
+        cells = expand(ROOT / logic)
+        attempts(folder, "seq_deck.sp", "\n".join(header(cells[0]) + cells[1:]) + "\n",
+                 "logic_options_set")
     return subprocess.run(measure, cwd=ROOT).returncode
 
 

@@ -1,106 +1,83 @@
-* ============================================================================
-* seq_tran.sp -- sequencer netlist over one pause and its run
-* ============================================================================
+* seq_tran.sp -- sequencer cells through the guard into both runs
+* ----------------------------------------------------------------------------
+* Two copies of the cell netlist share the bench clock and reset, each on
+* its own supply with a charge meter, and start in period 59 of the pause
+* from flop states that benches/seq_preset.py took from the gate-level
+* netlist. xfail sees CMP high through GUARD and skips the run; xpass sees it
+* low and passes. In xpass CMP rises in period 65 and falls in 68, so FIRE is
+* high in 66-68: with xfail at the same count each CMP edge, FIRE edge and
+* period of FIRE high shows apart.
+* CLK falls at 2k us and starts period 59+k.
+* ----------------------------------------------------------------------------
+.include $ROOT/build/seq/seq_preset.inc
+.option reltol=1e-3 klu
 
-* ---- supply, clock, reset, comparator ----
-Vdd     vdd      0  {vdd}
-Vclk    clk_src  0  PULSE(0 {vdd} 0.5u 2n 2n 998n 2u)
-Rclk    clk_src  clk    1k
-Vrst    rst_src  0  PWL(0 0 4u 0 4.0005u {vdd/4} 4.001u {vdd/2} 4.0015u {3*vdd/4}
-+                    4.002u {vdd} 4.003u {vdd} 4.004u {vdd})
-Rrst    rst_src  rst_n  1k
-* CMP edges fall in the middle of a CLK-high half; low through the guard
-Vcmp    cmp_src  0  PULSE(0 {vdd} 7u 2n 2n 6u 14u)
-Rcmp    cmp_src  cmp    1k
+* ---- supplies, one a copy ----
+Vfail    vdd_fail  0  {vdd}
+Vpass    vdd_pass  0  {vdd}
 
-* ---- device ----
-Xseq    clk rst_n cmp fire div_en sample guard men vdd 0 seq
+* ---- charge meters: v(q) in volts is the copy's charge in nC ----
+Ffail    0  q_fail  Vfail  -1
+Fpass    0  q_pass  Vpass  -1
+Cfail    q_fail  0  1n
+Cpass    q_pass  0  1n
+Rfail    q_fail  0  1e12
+Rpass    q_pass  0  1e12
+.ic v(q_fail)=0 v(q_pass)=0
 
-* ---- loads ----
-Cfire   fire     0  20f
-Cdiv    div_en   0  20f
-Csample sample   0  20f
-Cguard  guard    0  20f
-Cmen    men      0  20f
+* ---- clock as the whole-circuit benches, reset released ----
+Vclk     clk_src  0  pulse(0 {vdd} 1u 2n 2n 998n 2u)
+Rclk     clk_src  clk    1k
+Vrst     rst_src  0  {vdd}
+Rrst     rst_src  rst_n  1k
+
+* ---- comparator, set 0.5 us after a CLK fall ----
+Vcmp_fail  cmp_fail_src  0  pwl(0 {vdd} 10.5u {vdd} 10.502u 0)
+Vcmp_pass  cmp_pass_src  0  pwl(0 0 12.5u 0 12.502u {vdd} 18.5u {vdd} 18.502u 0)
+Rcmp_fail  cmp_fail_src  cmp_fail  1k
+Rcmp_pass  cmp_pass_src  cmp_pass  1k
 
 * ---- step control ----
-* Long steps into a CLK or CMP edge can stall Newton in the kit's cells
-* ('timestep too small'). These dummy sources only add breakpoints, so the
-* solver enters each edge with steps of 0.5 ns to 2 ns.
-Vstep_clk  step_clk  0  PWL(0 0 0.5u 0 0.5005u 0 0.501u 0 0.5015u 0 0.502u 0 0.503u 0
-+                        0.504u 0 0.506u 0 0.508u 0 1.5u 0 1.5005u 0 1.501u 0 1.5015u 0
-+                        1.502u 0 1.503u 0 1.504u 0 1.506u 0 1.508u 0 2u 0) r=0
-Rstep_clk  step_clk  0  1k
-Vstep_cmp  step_cmp  0  PWL(0 0 7u 0 7.0005u 0 7.001u 0 7.0015u 0 7.002u 0 7.003u 0 7.004u 0
-+                        13u 0 13.0005u 0 13.001u 0 13.0015u 0 13.002u 0 13.003u 0 13.004u 0
-+                        14u 0) r=0
-Rstep_cmp  step_cmp  0  1k
+* The kit cells' latches flip within a few hundred picoseconds of a clock
+* edge, and a step across a flip can land on the wrong state. These corners
+* force steps of 0.25 ns through the first 2 ns of every CLK edge.
+Vsteps   steps  0  pwl(0 0 0.25n 0 0.5n 0 0.75n 0 1n 0 1.25n 0 1.5n 0 1.75n 0 2n 0
++                      2.5n 0 3n 0 4n 0 6n 0 1000n 0) td=0.99995u r=0
+Rsteps   steps  0  1meg
 
-* The logic is still between edges, so the step may grow to 1u there
-.tran 20n 400u 0 1u
+* ---- devices ----
+Xfail  clk rst_n cmp_fail fire_fail div_en_fail sample_fail guard_fail men_fail
++      vdd_fail 0 seq_cells
+Xpass  clk rst_n cmp_pass fire_pass div_en_pass sample_pass guard_pass men_pass
++      vdd_pass 0 seq_cells
+
+* ---- loads: the inputs each pin drives ----
+* FIRE: lsw's command gate. DIV_EN: foc_sh's enable and inverter. SAMPLE:
+* the sample switch. GUARD: mppt_cmp's select. MEN: the 81 um2 start-up
+* capacitor and the inverters and switches of iref and mppt_cmp.
+.param cfire=8f cdiv=12f csample=4f cguard=6f cmen=140f
+Cfire_fail    fire_fail    0  {cfire}
+Cdiv_fail     div_en_fail  0  {cdiv}
+Csample_fail  sample_fail  0  {csample}
+Cguard_fail   guard_fail   0  {cguard}
+Cmen_fail     men_fail     0  {cmen}
+Cfire_pass    fire_pass    0  {cfire}
+Cdiv_pass     div_en_pass  0  {cdiv}
+Csample_pass  sample_pass  0  {csample}
+Cguard_pass   guard_pass   0  {cguard}
+Cmen_pass     men_pass     0  {cmen}
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(cmp) v(fire) v(div_en) v(sample) v(guard) v(men) i(vdd)
-run
-rusage time
-rusage tranpoints
-
-* ---- supply current ----
-* Periods 2 to 54 clock the prescaler alone, as in a skipped run
-meas tran idd_avg  avg i(vdd) from=7.5u to=399.5u
-meas tran idle_avg avg i(vdd) from=7.5u to=113.5u
-let idd_ua  = -idd_avg*1e6
-let idle_ua = -idle_avg*1e6
-
-* ---- period by period ----
-* Period n ends at the CLK fall at 5.5u+2u*n; outputs are read in its high half
-let half = v(vdd)[0]/2
-let periods = 197
-let fire_pulses = 0
-let fire_errors = 0
-let sample_errors = 0
-let guard_errors = 0
-let div_en_errors = 0
-let men_errors = 0
-let passed = 0
-let n = 0
-while n lt periods
-  let t_read = 5u + 2u*n
-  let t_cmp  = 3.4u + 2u*n
-  meas tran v_fire   find v(fire)   at=$&t_read
-  meas tran v_div    find v(div_en) at=$&t_read
-  meas tran v_sample find v(sample) at=$&t_read
-  meas tran v_guard  find v(guard)  at=$&t_read
-  meas tran v_men    find v(men)    at=$&t_read
-  meas tran v_cmp    find v(cmp)    at=$&t_cmp
-  let fire_is   = v_fire gt half
-  let cmp_was   = v_cmp gt half
-  let in_pause  = n le 63
-  let in_sample = (n ge 56) and (n le 62)
-  let is_guard  = n eq 63
-  if n eq 64
-    let passed = 1 - cmp_was
-  end
-  let fire_want = (n ge 65) and passed and cmp_was
-  let men_want  = in_pause or ((n ge 64) and passed)
-  let fire_pulses   = fire_pulses + fire_is
-  let fire_errors   = fire_errors + (fire_is ne fire_want)
-  let sample_errors = sample_errors + ((v_sample gt half) ne in_sample)
-  let guard_errors  = guard_errors + ((v_guard gt half) ne is_guard)
-  let div_en_errors = div_en_errors + ((v_div gt half) ne in_pause)
-  let men_errors    = men_errors + ((v_men gt half) ne men_want)
-  let n = n + 1
-end
-let sample_ok = (sample_errors eq 0) and (guard_errors eq 0) and (div_en_errors eq 0)
-
-echo "fire_pulses = $&fire_pulses"
-echo "fire_errors = $&fire_errors"
-echo "sample_ok = $&sample_ok"
-echo "men_errors = $&men_errors"
-echo "guard_passed = $&passed"
-echo "idd_ua = $&idd_ua"
-echo "idle_ua = $&idle_ua"
+save v(clk) v(vdd_fail) v(cmp_fail) v(cmp_pass) v(q_fail) v(q_pass)
++    v(fire_fail) v(div_en_fail) v(sample_fail) v(guard_fail) v(men_fail)
++    v(fire_pass) v(div_en_pass) v(sample_pass) v(guard_pass) v(men_pass)
+tran 1n 23.9u 0 1u
+let vdd = v(vdd_fail)
+let q_fail = v(q_fail)*1e-9
+let q_pass = v(q_pass)*1e-9
+write seq.raw clk vdd q_fail q_pass v(cmp_fail) v(cmp_pass)
++     v(fire_fail) v(div_en_fail) v(sample_fail) v(guard_fail) v(men_fail)
++     v(fire_pass) v(div_en_pass) v(sample_pass) v(guard_pass) v(men_pass)
 .endc
-
 .end

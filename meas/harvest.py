@@ -11,10 +11,11 @@ the mean of vin over the 10 clock periods that end at the window's first event
 with the mean over the 10 periods that end at its last event, so both means see
 the same phase of the limit cycle.
 
-With --logic-raw, the sequencer's own run (`time vdd idd`, standard-cell
-transistors on the same CLK, RST_N and CMP at the same corner) adds its mean
-power over the same window to the controller's, since the whole-circuit bench
-co-simulates the sequencer and draws no supply current for it.
+With --logic-raw and --pins-raw, the charge of the sequencer's cells in each
+clock period of the window (meas/seq_energy.py: the cells' own run at the same
+corner, benches/seq_tran.sp, by kind of period) adds to the controller's
+power, since the whole-circuit bench co-simulates the sequencer and draws no
+supply current for it.
 """
 
 import argparse
@@ -28,8 +29,9 @@ import numpy as np
 
 from meas import (MeasureError, clip, crossings, env_float, integral,
                   mean_between, report, run, run_path, time_mean, value_at)
-from meas.net_power import logic_means, read_logic
+from meas.net_power import read_logic_pair
 from meas.rawfile import read_transient
+from meas.seq_energy import logic_means
 
 VECTORS         = ("vin", "clk", "fire", "vout", "vdd", "iout", "idd")
 DRIFT_PERIODS   = 10
@@ -77,7 +79,7 @@ def choose_window(falls, state, start, min_cycles):
 # ------------------------------------------------------------------------------
 # Measure
 # ------------------------------------------------------------------------------
-def measure(vectors, voc, start, min_cycles, rth, logic=None, label="logic record"):
+def measure(vectors, voc, start, min_cycles, rth, logic=None, pins=None, label="pins record"):
     if voc <= 0:
         raise MeasureError("Voc must be positive, got %g V" % voc)
     if rth <= 0:
@@ -117,10 +119,9 @@ def measure(vectors, voc, start, min_cycles, rth, logic=None, label="logic recor
     p_avail = voc ** 2 / (4 * rth)
     vin_mean = integral(cut_time, wave["vin"]) / duration
 
-    p_logic = 0.0
+    p_logic = i_logic = 0.0
     if logic is not None:
-        vdd = integral(cut_time, wave["vdd"]) / duration
-        p_logic, _ = logic_means(logic, window_start, window_stop, vdd, label)
+        p_logic, i_logic = logic_means(logic, pins, window_start, window_stop, label)
     p_ctrl += p_logic
 
     vin = vectors["vin"]
@@ -142,7 +143,7 @@ def measure(vectors, voc, start, min_cycles, rth, logic=None, label="logic recor
         ("pulses_per_cycle", np.count_nonzero(halves == 1) / cycles),
     ]
     if logic is not None:
-        figures.insert(3, ("plogic_uw", p_logic * 1e6))
+        figures[3:3] = [("plogic_uw", p_logic * 1e6), ("ilogic_ua", i_logic * 1e6)]
     return figures
 
 
@@ -152,14 +153,15 @@ def main(argv=None):
     parser.add_argument("--start-us",   required=True, type=float, help="earliest window start")
     parser.add_argument("--min-cycles", required=True, type=int, help="least window length in periods")
     parser.add_argument("--rth",        default=100.0, type=float, help="source resistance in ohm")
-    parser.add_argument("--logic-raw",  default=None, help="logic run's raw file (time vdd idd), relative to $SIGNOFF_DIR")
+    parser.add_argument("--logic-raw",  default=None, help="raw file of benches/seq_tran.sp, relative to $SIGNOFF_DIR")
+    parser.add_argument("--pins-raw",   default=None, help="the sequencer's pins in this run, relative to $SIGNOFF_DIR")
     options = parser.parse_args(argv)
 
     voc = env_float("SIGNOFF_VOC")
     vectors = read_transient(run_path(options.raw), VECTORS)
-    logic = None if options.logic_raw is None else read_logic(options.logic_raw)
+    logic, pins = read_logic_pair(options.logic_raw, options.pins_raw)
     report(measure(vectors, voc, options.start_us * 1e-6, options.min_cycles, options.rth,
-                   logic, options.logic_raw))
+                   logic, pins, options.pins_raw))
 
 
 if __name__ == "__main__":

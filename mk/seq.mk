@@ -12,17 +12,25 @@ SEQ_BUILD    := build/seq
 SEQ_CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ_MODELS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: seq-netlist seq-cosim seq-gates seq-bench seq-clean
+.PHONY: seq-netlist seq-preset seq-cosim seq-gates seq-bench seq-clean
 
 # ---- transistor netlist ----
-seq-netlist: $(SEQ_BUILD)/seq.spice
+# Named seq_cells: the whole-circuit benches take seq from the co-simulation.
+seq-netlist: $(SEQ_BUILD)/seq_cells.spice
 
 $(SEQ_BUILD)/seq.json: rtl/seq.sv rtl/synth.tcl
 	@mkdir -p $(SEQ_BUILD)
 	PDK_ROOT=$(PDK_ROOT) SEQ_BUILD=$(SEQ_BUILD) $(YOSYS) -q -l $(SEQ_BUILD)/synth.log -c rtl/synth.tcl
 
-$(SEQ_BUILD)/seq.spice: $(SEQ_BUILD)/seq.json rtl/netlist_spice.py $(SEQ_CELLS)
-	$(PYTHON) rtl/netlist_spice.py $< $(SEQ_CELLS) seq $@
+$(SEQ_BUILD)/seq_cells.spice: $(SEQ_BUILD)/seq.json rtl/netlist_spice.py $(SEQ_CELLS)
+	$(PYTHON) rtl/netlist_spice.py $< $(SEQ_CELLS) seq $@ seq_cells
+
+# ---- flop states that start benches/seq_tran.sp in period 59 ----
+seq-preset: $(SEQ_BUILD)/seq_preset.inc
+
+$(SEQ_BUILD)/seq_preset.inc: $(SEQ_BUILD)/seq.json benches/seq_preset.py rtl/netlist_spice.py
+	$(PYTHON) benches/seq_preset.py $< $(SEQ_BUILD)/seq_netlist.v $(SEQ_CELLS) $(SEQ_MODELS) \
+	    $@ xfail:59 xpass:59
 
 # ---- logic in Icarus by d_cosim, transistor output buffers ----
 seq-cosim: $(SEQ_BUILD)/seq_cosim.spice

@@ -4,25 +4,90 @@
 
 `timescale 1ns / 1ps
 
-// ---- clock gate ----
-// Synthesis maps this onto the kit's latch-based gate. The latch is open
-// while its clock is low, so the enable settles during the low phase and
-// the gated clock can only pulse high for a full high phase.
-module seq_clock_gate (
-  input  logic clock,
-  input  logic enable,
-  output logic gated_clock
-);
+// ---- gates ----
+// Every decode is placed as a kit cell, so synthesis keeps each gate and its
+// inputs: the outputs that are not registered are free of glitches only
+// because of which signals meet in which gate.
+module seq_inv (input logic a, output logic y);
 `ifdef SYNTHESIS
-  sg13g2_lgcp_1 gate (.GCLK(gated_clock), .CLK(clock), .GATE(enable));
+  sg13g2_inv_1 gate (.Y(y), .A(a));
 `else
-  logic enable_latched;
-
-  always_latch
-    if (!clock) enable_latched = enable;
-
-  assign gated_clock = clock & enable_latched;
+  assign y = ~a;
 `endif
+endmodule
+
+module seq_nor2 (input logic a, b, output logic y);
+`ifdef SYNTHESIS
+  sg13g2_nor2_1 gate (.Y(y), .A(a), .B(b));
+`else
+  assign y = ~(a | b);
+`endif
+endmodule
+
+module seq_nor3 (input logic a, b, c, output logic y);
+`ifdef SYNTHESIS
+  sg13g2_nor3_1 gate (.Y(y), .A(a), .B(b), .C(c));
+`else
+  assign y = ~(a | b | c);
+`endif
+endmodule
+
+module seq_nand2 (input logic a, b, output logic y);
+`ifdef SYNTHESIS
+  sg13g2_nand2_1 gate (.Y(y), .A(a), .B(b));
+`else
+  assign y = ~(a & b);
+`endif
+endmodule
+
+module seq_nand4 (input logic a, b, c, d, output logic y);
+`ifdef SYNTHESIS
+  sg13g2_nand4_1 gate (.Y(y), .A(a), .B(b), .C(c), .D(d));
+`else
+  assign y = ~(a & b & c & d);
+`endif
+endmodule
+
+module seq_and2 (input logic a, b, output logic y);
+`ifdef SYNTHESIS
+  sg13g2_and2_1 gate (.X(y), .A(a), .B(b));
+`else
+  assign y = a & b;
+`endif
+endmodule
+
+module seq_and3 (input logic a, b, c, output logic y);
+`ifdef SYNTHESIS
+  sg13g2_and3_1 gate (.X(y), .A(a), .B(b), .C(c));
+`else
+  assign y = a & b & c;
+`endif
+endmodule
+
+module seq_a21oi (input logic a1, a2, b1, output logic y);
+`ifdef SYNTHESIS
+  sg13g2_a21oi_1 gate (.Y(y), .A1(a1), .A2(a2), .B1(b1));
+`else
+  assign y = ~((a1 & a2) | b1);
+`endif
+endmodule
+
+// ---- counter pair ----
+// Two flops in a twisted ring count 00, 10, 11, 01: one bit changes per
+// step, and at any time only one of the two flops holds D unlike Q, which
+// leaks less than a toggle flop per bit. The inverter feeds back and carries.
+module seq_pair (
+  input  logic clock,
+  input  logic reset_n,
+  output logic x,
+  output logic y,
+  output logic y_n
+);
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) {x, y} <= 2'b00;
+    else          {x, y} <= {y_n, x};
+
+  seq_inv feedback (.a(y), .y(y_n));
 endmodule
 
 // ---- sequencer ----
@@ -36,96 +101,95 @@ module seq (
   output logic GUARD,
   output logic MEN
 );
-  localparam int PrescaleBits = 6;
-  localparam int FrameBits    = 6;
+  // ---- frame count: six pairs, 4096 periods, on the CLK fall ----
+  // Pairs 0-2 count the period within its block of 64 and carry when they
+  // return to 00, so the block wraps at the frame's period 64k. Pairs 3-5
+  // count blocks and carry on the step to 11, so no state of theirs in the
+  // ripple is ever all zero except block 0: the pause decodes clean.
+  //
+  //   pair  clock        carry out
+  //   0     CLK fall     y falls
+  //   1     y_n[0] rise  y falls
+  //   2     y_n[1] rise  y falls
+  //   3     y_n[2] rise  y rises
+  //   4     y[3] rise    y rises
+  //   5     y[4] rise    -
+  logic       clock_n;
+  logic [5:0] x, y, y_n;
 
-  typedef logic [PrescaleBits-1:0] period_t;
+  seq_inv clock_invert (.a(CLK), .y(clock_n));
 
-  localparam period_t OutputFirst = 55;
-  localparam period_t SampleFirst = 56;
-  localparam period_t SampleLast  = 62;
-  localparam period_t GuardPeriod = 63;
+  seq_pair pair0 (.clock(clock_n), .reset_n(RST_N), .x(x[0]), .y(y[0]), .y_n(y_n[0]));
+  seq_pair pair1 (.clock(y_n[0]),  .reset_n(RST_N), .x(x[1]), .y(y[1]), .y_n(y_n[1]));
+  seq_pair pair2 (.clock(y_n[1]),  .reset_n(RST_N), .x(x[2]), .y(y[2]), .y_n(y_n[2]));
+  seq_pair pair3 (.clock(y_n[2]),  .reset_n(RST_N), .x(x[3]), .y(y[3]), .y_n(y_n[3]));
+  seq_pair pair4 (.clock(y[3]),    .reset_n(RST_N), .x(x[4]), .y(y[4]), .y_n(y_n[4]));
+  seq_pair pair5 (.clock(y[4]),    .reset_n(RST_N), .x(x[5]), .y(y[5]), .y_n(y_n[5]));
 
-  // Every flop takes the falling edge of CLK, through one inverter that
-  // also feeds both clock gates, so all domains share a single edge.
-  logic clock_n;
-  assign clock_n = ~CLK;
+  // ---- block decodes ----
+  // Pause: block 0, pairs 3-5 at 00. Last block: pair 3 at 01, pairs 4-5 at 00.
+  logic pause_low, pause_high, last_block, pause_n;
 
-  // ---- prescaler, full rate ----
-  period_t prescale;
-  logic    prescale_last;
+  seq_nor3  pause_first  (.a(x[3]), .b(y[3]),   .c(x[4]), .y(pause_low));
+  seq_nor3  pause_second (.a(y[4]), .b(x[5]),   .c(y[5]), .y(pause_high));
+  seq_nor3  last_first   (.a(x[3]), .b(y_n[3]), .c(x[4]), .y(last_block));
+  seq_nand2 pause_gate   (.a(pause_low), .b(pause_high), .y(pause_n));
+
+  // DIV_EN is decoded: it can't glitch (see above), and a glitch would only
+  // load the divider while the sample switch is open.
+  seq_inv   div_en_drive (.a(pause_n), .y(DIV_EN));
+
+  // ---- period decodes ----
+  // End of block: pairs 0-2 at 01, period 63 of each block. Each carry
+  // input shares a gate with the output of the pair that clocks it, so the
+  // gate sees the carry's cause before its effect.
+  logic end_first, end_second, end_n, last_n;
+
+  seq_nor3  end_low      (.a(x[0]),   .b(y_n[0]), .c(x[1]),   .y(end_first));
+  seq_nor3  end_high     (.a(y_n[1]), .b(x[2]),   .c(y_n[2]), .y(end_second));
+  seq_nand2 end_gate     (.a(end_first), .b(end_second), .y(end_n));
+  seq_nand4 last_gate    (.a(last_block), .b(pause_high), .c(end_first), .d(end_second), .y(last_n));
+
+  // GUARD is decoded: at the edge into period 64 the end of block clears
+  // before the pause does, and a glitch would only switch the comparator's
+  // input for a few hundred picoseconds, far from the next sampling edge.
+  seq_nor2  guard_drive  (.a(pause_n), .b(end_n), .y(GUARD));
+
+  // ---- SAMPLE ----
+  // Its flop is clocked once per block, as the period reaches 56 (pair 2 at
+  // 01, pair 1 at 11), and cleared through period 63 of every block.
+  logic sample_clock, sample_reset_n;
+
+  seq_nor3  sample_start (.a(y_n[1]), .b(y_n[2]), .c(x[2]), .y(sample_clock));
+  seq_and2  sample_stop  (.a(end_n), .b(RST_N), .y(sample_reset_n));
+
+  always_ff @(posedge sample_clock or negedge sample_reset_n)
+    if (!sample_reset_n) SAMPLE <= 1'b0;
+    else                 SAMPLE <= DIV_EN;
+
+  // ---- MEN ----
+  // Low in period 0 so that the bias reference restarts every frame, high
+  // through periods 1-63, then the guard's result: CMP low in period 63
+  // passes. No other flop holds whether the run passed.
+  logic hold_n, men_next;
+
+  seq_a21oi men_hold     (.a1(MEN), .a2(last_n), .b1(DIV_EN), .y(hold_n));
+  seq_a21oi men_decide   (.a1(GUARD), .a2(CMP), .b1(hold_n), .y(men_next));
 
   always_ff @(posedge clock_n or negedge RST_N)
-    if (!RST_N) prescale <= '0;
-    else        prescale <= prescale + 1'b1;
+    if (!RST_N) MEN <= 1'b0;
+    else        MEN <= men_next;
 
-  assign prescale_last = &prescale;
+  // ---- FIRE ----
+  // CMP sampled at the CLK falls that start periods 65 to 4095 of a passed
+  // run. The flop is clocked only while MEN is high, and MEN clears it: at the
+  // edges where MEN falls the gated clock is a runt, and the clear decides.
+  logic fire_clock, fire_next;
 
-  // ---- frame count, gated ----
-  logic                 frame_clock;
-  logic [FrameBits-1:0] frame;
-  logic                 frame_last;
-  logic                 pause;
-  logic                 guard_passed;
+  seq_and2  fire_gate    (.a(clock_n), .b(MEN), .y(fire_clock));
+  seq_and3  fire_decide  (.a(CMP), .b(pause_n), .c(last_n), .y(fire_next));
 
-  seq_clock_gate frame_gate (
-    .clock       (clock_n),
-    .enable      (prescale_last),
-    .gated_clock (frame_clock)
-  );
-
-  assign frame_last = &frame;
-  assign pause      = frame == '0;
-
-  // The gated edge that ends period 63 also samples the guard comparison.
-  always_ff @(posedge frame_clock or negedge RST_N)
-    if (!RST_N) begin
-      frame        <= '0;
-      guard_passed <= 1'b0;
-      DIV_EN       <= 1'b1;
-    end else begin
-      frame        <= frame + 1'b1;
-      DIV_EN       <= frame_last;
-      if (pause) guard_passed <= !CMP;
-    end
-
-  // ---- outputs, gated ----
-  // The outputs are clocked at the edge that starts period 0, from the edge
-  // that starts period 56 to the one that starts period 64, and through a
-  // passed run; a skipped run leaves only the prescaler clocking. MEN is high
-  // through the whole pause: the comparator's bias needs over 10 us to start
-  // at slow, -40 C.
-  logic    output_clock;
-  logic    output_enable;
-  logic    pause_next;
-  period_t prescale_next;
-  logic    run_next;
-
-  assign output_enable = pause ? prescale >= OutputFirst
-                               : guard_passed || (prescale_last && frame_last);
-
-  seq_clock_gate output_gate (
-    .clock       (clock_n),
-    .enable      (output_enable),
-    .gated_clock (output_clock)
-  );
-
-  // Each output holds the value of the period that this edge starts.
-  assign prescale_next = prescale + 1'b1;
-  assign pause_next    = prescale_last ? frame_last : pause;
-  assign run_next      = !pause_next && (pause ? !CMP : guard_passed);
-
-  always_ff @(posedge output_clock or negedge RST_N)
-    if (!RST_N) begin
-      FIRE   <= 1'b0;
-      SAMPLE <= 1'b0;
-      GUARD  <= 1'b0;
-      MEN    <= 1'b1;
-    end else begin
-      FIRE   <= run_next && CMP;
-      SAMPLE <= pause_next && prescale_next >= SampleFirst
-                           && prescale_next <= SampleLast;
-      GUARD  <= pause_next && prescale_next == GuardPeriod;
-      MEN    <= run_next || pause_next;
-    end
+  always_ff @(posedge fire_clock or negedge MEN)
+    if (!MEN) FIRE <= 1'b0;
+    else      FIRE <= fire_next;
 endmodule

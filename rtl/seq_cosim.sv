@@ -13,8 +13,9 @@ module seq_cosim (
   // The input bridge reports x while a pin sits between its two thresholds.
   // Each pin keeps its last level until it reaches the other threshold, as a
   // Schmitt input would; an x edge on CLK would otherwise clock the flops
-  // twice per edge.
-  logic [2:0] pins_held = 3'b000;
+  // twice per edge. The pins start unknown, so that RST_N's first level, low,
+  // is an edge and resets every flop, as a pin that is low at power-up does.
+  logic [2:0] pins_held;
 
   always @(pins_in)
     for (int bit_index = 0; bit_index < 3; bit_index++)

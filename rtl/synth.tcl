@@ -15,9 +15,6 @@ hierarchy -check -top seq
 # ---- map ----
 synth -top seq -flatten
 dfflibmap -liberty $liberty
-# dfflibmap gives each falling-edge flop its own CLK inverter; merge them
-# so that one inverter drives every flop and both clock gates.
-opt_merge
 abc -liberty $liberty
 opt_clean -purge
 

@@ -18,14 +18,21 @@ module seq_reset_tb;
   seq dut (.*);
 
   int unknowns = 0;
+  int wrong    = 0;
   int samples  = 0;
 
+  // In reset the outputs are those of period 0: DIV_EN high, MEN low.
   task automatic check(input string when);
     samples++;
     if ((^{FIRE, DIV_EN, SAMPLE, GUARD, MEN}) === 1'bx) begin
       unknowns++;
       if (unknowns <= 10)
         $display("%t  %s: FIRE DIV_EN SAMPLE GUARD MEN = %b%b%b%b%b", $realtime, when,
+                 FIRE, DIV_EN, SAMPLE, GUARD, MEN);
+    end else if (RST_N === 1'b0 && {FIRE, DIV_EN, SAMPLE, GUARD, MEN} !== 5'b01000) begin
+      wrong++;
+      if (wrong <= 10)
+        $display("%t  %s: FIRE DIV_EN SAMPLE GUARD MEN = %b%b%b%b%b, want 01000", $realtime, when,
                  FIRE, DIV_EN, SAMPLE, GUARD, MEN);
     end
   endtask
@@ -59,6 +66,7 @@ module seq_reset_tb;
     end
 
     $display("samples = %0d", samples);
+    $display("reset_wrong = %0d", wrong);
     $display("reset_unknowns = %0d", unknowns);
     $finish;
   end

@@ -41,7 +41,7 @@ module seq_tb;
     want_sample = n >= 56 && n <= 62;
     want_guard  = n == 63;
     want_fire   = n >= 65 && guard_ok && fire_cmp;
-    want_men    = (n <= 63) || (n >= 64 && guard_ok);
+    want_men    = (n >= 1 && n <= 63) || (n >= 64 && guard_ok);
   endfunction
 
   always @(negedge CLK or negedge RST_N)

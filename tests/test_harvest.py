@@ -4,9 +4,10 @@
 import numpy as np
 import pytest
 
-from logicrun import logic_record
+from logicrun import KINDS, seq_tran_record
 from meas import MeasureError
 from meas.harvest import measure
+from meas.seq_energy import read_checked
 from rawwriter import sample, write_raw
 
 PERIOD   = 2e-6
@@ -268,83 +269,115 @@ def test_nan_in_record_fails(tmp_path, run_tool):
 
 
 # ------------------------------------------------------------------------------
-# Logic run added (--logic-raw)
+# Logic run added (--logic-raw, --pins-raw)
 # ------------------------------------------------------------------------------
-WINDOW = (17 * PERIOD + PERIOD / 2 + EDGE / 2, 119 * PERIOD + PERIOD / 2 + EDGE / 2)
-
-# 3 pC triangles: 33 inside the window, one cut in half by its start, two outside
-LOGIC_PULSES = [(40e-6 + 6e-6 * index, 20e-9, 0.3e-3) for index in range(33)] \
-             + [(WINDOW[0] - 10e-9, 20e-9, 0.3e-3), (20e-6, 20e-9, 0.3e-3), (245e-6, 20e-9, 0.3e-3)]
-
-
-def seq_record(stop=125 * PERIOD, vdd=VDD, sign=1.0):
-    return logic_record(stop, vdd, 0.4e-6, LOGIC_PULSES, sign=sign)
+def pins_of(vectors, cmp_high=None):
+    """The sequencer's pins of the limit cycle: a passed run, CMP as given."""
+    time = vectors["time"]
+    pins = {"time": time, "clk": vectors["v(clk)"], "vdd": vectors["v(vdd)"],
+            "div_en": np.zeros_like(time), "men": np.full_like(time, VDD), "fire": vectors["v(fire)"],
+            "cmp": np.zeros_like(time) if cmp_high is None else cmp_high}
+    return pins
 
 
-def logic_expected():
-    p_logic = VDD * (0.4e-6 + 33.5 * 3e-12 / (WINDOW[1] - WINDOW[0]))
-    hand = expected()
+def logic_expected(first_event=17, last_event=119):
+    """The window's periods: FIRE high in two of three, one rise and one fall per three."""
+    periods = range(first_event + 1, last_event + 1)
+    high = [period for period in periods if PATTERN[period % len(PATTERN)] == "F"]
+    rises = [period for period in high if PATTERN[(period - 1) % len(PATTERN)] == "S"]
+    falls = [period for period in periods if PATTERN[period % len(PATTERN)] == "S"
+             and PATTERN[(period - 1) % len(PATTERN)] == "F"]
+    charge = len(periods) * (KINDS["skip"] + KINDS["c0"]) + len(high) * KINDS["fire_high"] \
+        + len(rises) * KINDS["fire_rise"] + len(falls) * KINDS["fire_fall"]
+    duration = (last_event - first_event) * PERIOD
+    p_logic = VDD * charge / duration
+    hand = expected(first_event, last_event)
     hand["pctrl_uw"] += p_logic * 1e6
     hand["eff_pct"] -= 100 * p_logic / (VOC ** 2 / (4 * RTH))
     hand["plogic_uw"] = p_logic * 1e6
+    hand["ilogic_ua"] = charge / duration * 1e6
+    assert (len(high), len(rises), len(falls)) == (68, 34, 34)
     return hand
 
 
-def test_logic_power_added_over_same_window():
-    result = dict(measure(bare(limit_cycle()), VOC, START_US * 1e-6, 100, RTH, bare(seq_record())))
+def charges(tmp_path, **options):
+    write_raw(tmp_path / "seq.raw", seq_tran_record(vdd=VDD, **options))
+    return read_checked(str(tmp_path / "seq.raw"))
+
+
+def test_logic_power_added_over_same_window(tmp_path):
+    cycle = limit_cycle()
+    result = dict(measure(bare(cycle), VOC, START_US * 1e-6, 100, RTH, charges(tmp_path), pins_of(cycle)))
     hand = logic_expected()
     assert set(result) == set(hand)
     for name, value in hand.items():
         assert result[name] == pytest.approx(value, rel=1e-9, abs=1e-9), name
-    assert result["plogic_uw"] == pytest.approx(VDD * (0.4 + 100.5 / 204), rel=1e-9)
     assert result["eff_pct"] < figures(limit_cycle())["eff_pct"]
 
 
+def test_cmp_edges_add_their_charge(tmp_path):
+    cycle = limit_cycle()
+    # CMP high from a quarter into one window period to a quarter into the next
+    time = cycle["time"]
+    at = 40 * PERIOD + PERIOD / 4
+    cmp = np.where((time > at) & (time < at + PERIOD), VDD, 0.0)
+    base = dict(measure(bare(cycle), VOC, START_US * 1e-6, 100, RTH, charges(tmp_path), pins_of(cycle)))
+    pins = pins_of(cycle, cmp)
+    with_cmp = dict(measure(bare(cycle), VOC, START_US * 1e-6, 100, RTH, charges(tmp_path), pins))
+    extra = (KINDS["cmp_rise"] + KINDS["cmp_fall"]) / (102 * PERIOD) * 1e6
+    assert with_cmp["ilogic_ua"] - base["ilogic_ua"] == pytest.approx(extra, rel=1e-6)
+
+
 def test_cli_with_logic(tmp_path, run_tool):
-    write_raw(tmp_path / "harvest.raw", limit_cycle())
-    write_raw(tmp_path / "seq.raw", seq_record(), kind="ascii")
+    cycle = limit_cycle()
+    write_raw(tmp_path / "harvest.raw", cycle)
+    write_raw(tmp_path / "seq.raw", seq_tran_record(vdd=VDD), kind="ascii")
+    write_raw(tmp_path / "pins.raw", {("v(%s)" % name if name != "time" else name): values
+                                      for name, values in pins_of(cycle).items()})
     result = run_tool("harvest.py", "--raw", "harvest.raw", "--start-us", START_US, "--min-cycles", 100,
-                      "--logic-raw", "seq.raw")
+                      "--logic-raw", "seq.raw", "--pins-raw", "pins.raw")
     assert result.returncode == 0, result.stderr
     hand = logic_expected()
     assert set(result.figures) == set(hand)
     for name, value in hand.items():
         assert result.figures[name] == pytest.approx(value, rel=1e-7, abs=1e-7), name
+    names = [line.partition(" = ")[0] for line in result.stdout.splitlines()]
+    assert names[:5] == ["eff_pct", "track_err_pct", "pctrl_uw", "plogic_uw", "ilogic_ua"]
 
 
-def logic_fails(tmp_path, run_tool, logic, message, **options):
-    write_raw(tmp_path / "harvest.raw", limit_cycle())
-    if logic is not None:
-        write_raw(tmp_path / "seq.raw", logic, **options)
+def logic_fails(tmp_path, run_tool, message, logic=None, arguments=None, **options):
+    cycle = limit_cycle()
+    write_raw(tmp_path / "harvest.raw", cycle)
+    write_raw(tmp_path / "seq.raw", seq_tran_record(vdd=VDD) if logic is None else logic, **options)
+    write_raw(tmp_path / "pins.raw", {("v(%s)" % name if name != "time" else name): values
+                                      for name, values in pins_of(cycle).items()})
+    arguments = arguments or ("--logic-raw", "seq.raw", "--pins-raw", "pins.raw")
     result = run_tool("harvest.py", "--raw", "harvest.raw", "--start-us", START_US, "--min-cycles", 100,
-                      "--logic-raw", "seq.raw")
+                      *arguments)
     assert result.returncode != 0
     assert message in result.stderr
     assert result.stdout == ""
 
 
-def test_logic_ending_before_window_fails(tmp_path, run_tool):
-    logic_fails(tmp_path, run_tool, seq_record(stop=230e-6), "seq.raw covers 0..230 us")
-
-
 def test_truncated_logic_fails(tmp_path, run_tool):
-    logic = seq_record()
+    logic = seq_tran_record(vdd=VDD)
     points = len(logic["time"])
-    logic_fails(tmp_path, run_tool, logic, "truncated", declared=points, kept=points - 5)
+    logic_fails(tmp_path, run_tool, "truncated", logic=logic, declared=points, kept=points - 5)
 
 
-def test_missing_logic_file_fails(tmp_path, run_tool):
-    logic_fails(tmp_path, run_tool, None, "no such raw file")
+def test_missing_pins_file_fails(tmp_path, run_tool):
+    logic_fails(tmp_path, run_tool, "no such raw file", arguments=("--logic-raw", "seq.raw", "--pins-raw", "x.raw"))
 
 
-def test_missing_logic_vector_fails(tmp_path, run_tool):
-    logic = seq_record()
-    del logic["idd"]
-    logic_fails(tmp_path, run_tool, logic, "no vector 'idd'")
+def test_logic_without_pins_fails(tmp_path, run_tool):
+    logic_fails(tmp_path, run_tool, "go together", arguments=("--logic-raw", "seq.raw"))
 
 
-def test_logic_sign_and_supply_checked():
+def test_logic_sign_and_supply_checked(tmp_path):
     with pytest.raises(MeasureError, match="wrong sign"):
-        measure(bare(limit_cycle()), VOC, START_US * 1e-6, 100, RTH, bare(seq_record(sign=-1.0)))
+        charges(tmp_path, sign=-1.0)
+    cycle = limit_cycle()
+    write_raw(tmp_path / "other.raw", seq_tran_record(vdd=1.3))
+    other = read_checked(str(tmp_path / "other.raw"))
     with pytest.raises(MeasureError, match="not the same corner"):
-        measure(bare(limit_cycle()), VOC, START_US * 1e-6, 100, RTH, bare(seq_record(vdd=1.3)))
+        measure(bare(cycle), VOC, START_US * 1e-6, 100, RTH, other, pins_of(cycle))

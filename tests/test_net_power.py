@@ -3,9 +3,10 @@
 # ==============================================================================
 import pytest
 
-from logicrun import logic_record
+from logicrun import KINDS, PERIOD as LOGIC_PERIOD, pins_record, seq_tran_record
 from meas import MeasureError
 from meas.net_power import measure
+from meas.seq_energy import EXPECTED, read_checked, read_pins
 from rawwriter import sample, write_raw
 
 VDD  = 1.3
@@ -109,19 +110,19 @@ def test_missing_vector_fails(tmp_path, run_tool):
 
 
 # ------------------------------------------------------------------------------
-# Logic run added (--logic-raw)
+# Logic run added (--logic-raw, --pins-raw)
 # ------------------------------------------------------------------------------
-# 5 pC triangles: three inside 10..90 us, one cut in half by 90 us, one after
-LOGIC_PULSES = [(20e-6, 20e-9, 0.5e-3), (40e-6, 20e-9, 0.5e-3), (60e-6, 20e-9, 0.5e-3),
-                (90e-6 - 10e-9, 20e-9, 0.5e-3), (95e-6, 20e-9, 0.5e-3)]
+SKIP = (0, 0, 0)
 
 
-def seq_record(stop=STOP, vdd=VDD, sign=1.0):
-    return logic_record(stop, vdd, 0.3e-6, LOGIC_PULSES, sign=sign)
+def logic_files(tmp_path, logic=None, pins=None, **options):
+    write_raw(tmp_path / "seq.raw", seq_tran_record() if logic is None else logic, **options)
+    write_raw(tmp_path / "pins.raw", pins_record([SKIP] * 50, stop=STOP) if pins is None else pins)
 
 
 def logic_expected(iout=2e-6, idd=0.5e-6):
-    i_logic = 0.3e-6 + 3.5 * 5e-12 / 80e-6
+    # a skipped run: every period of the window holds the skip charge
+    i_logic = KINDS["skip"] / LOGIC_PERIOD
     return {
         "pout_uw":   VDD * iout * 1e6,
         "pctrl_uw":  VDD * (idd + i_logic) * 1e6,
@@ -132,17 +133,24 @@ def logic_expected(iout=2e-6, idd=0.5e-6):
     }
 
 
-def test_logic_added():
-    result = dict(measure(bare(record(iout=2e-6, idd=0.5e-6)), 10e-6, 90e-6, bare(seq_record())))
+def logic_figures(tmp_path, vectors, start, stop):
+    logic_files(tmp_path)
+    logic = read_checked(str(tmp_path / "seq.raw"))
+    pins = read_pins(str(tmp_path / "pins.raw"))
+    return dict(measure(bare(vectors), start, stop, logic, pins))
+
+
+def test_logic_added(tmp_path):
+    result = logic_figures(tmp_path, record(iout=2e-6, idd=0.5e-6), 10e-6, 90e-6)
     hand = logic_expected()
     assert set(result) == set(hand)
     for name, value in hand.items():
         assert result[name] == pytest.approx(value, rel=1e-9), name
-    assert result["ilogic_ua"] == pytest.approx(0.3 + 17.5 / 80, rel=1e-9)
+    assert result["ilogic_ua"] == pytest.approx(0.5, rel=1e-9)
 
 
-def test_logic_with_swapped_iout_sign():
-    result = dict(measure(bare(record(iout=2e-6, idd=0.5e-6, sign=-1.0)), 10e-6, 90e-6, bare(seq_record())))
+def test_logic_with_swapped_iout_sign(tmp_path):
+    result = logic_figures(tmp_path, record(iout=2e-6, idd=0.5e-6, sign=-1.0), 10e-6, 90e-6)
     hand = logic_expected(iout=-2e-6)
     for name, value in hand.items():
         assert result[name] == pytest.approx(value, rel=1e-9), name
@@ -150,46 +158,48 @@ def test_logic_with_swapped_iout_sign():
 
 def test_cli_with_logic(tmp_path, run_tool):
     write_raw(tmp_path / "idle.raw", record(iout=2e-6, idd=0.5e-6))
-    write_raw(tmp_path / "seq.raw", seq_record(), kind="ascii")
+    logic_files(tmp_path, kind="ascii")
     result = run_tool("net_power.py", "--raw", "idle.raw", "--from-us", 10, "--to-us", 90,
-                      "--logic-raw", "seq.raw", vdd=VDD)
+                      "--logic-raw", "seq.raw", "--pins-raw", "pins.raw", vdd=VDD)
     assert result.returncode == 0, result.stderr
     assert result.figures == pytest.approx(logic_expected(), rel=1e-7)
 
 
-def logic_fails(tmp_path, run_tool, logic, message, **options):
+def logic_fails(tmp_path, run_tool, message, arguments=("--logic-raw", "seq.raw", "--pins-raw", "pins.raw"),
+                **options):
     write_raw(tmp_path / "idle.raw", record(iout=2e-6, idd=0.5e-6))
-    if logic is not None:
-        write_raw(tmp_path / "seq.raw", logic, **options)
-    result = run_tool("net_power.py", "--raw", "idle.raw", "--from-us", 10, "--logic-raw", "seq.raw")
+    logic_files(tmp_path, **options)
+    result = run_tool("net_power.py", "--raw", "idle.raw", "--from-us", 10, "--to-us", 90, *arguments)
     assert result.returncode != 0
     assert message in result.stderr
     assert result.stdout == ""
 
 
-def test_logic_ending_before_window_fails(tmp_path, run_tool):
-    # window runs to the main record's end at 100 us
-    logic_fails(tmp_path, run_tool, seq_record(stop=99e-6), "seq.raw covers 0..99 us")
+def test_logic_without_pins_fails(tmp_path, run_tool):
+    logic_fails(tmp_path, run_tool, "go together", arguments=("--logic-raw", "seq.raw"))
 
 
 def test_truncated_logic_fails(tmp_path, run_tool):
-    logic = seq_record()
+    logic = seq_tran_record()
     points = len(logic["time"])
-    logic_fails(tmp_path, run_tool, logic, "truncated", declared=points, kept=points - 5)
+    logic_fails(tmp_path, run_tool, "truncated", logic=logic, declared=points, kept=points - 5)
 
 
-def test_missing_logic_file_fails(tmp_path, run_tool):
-    logic_fails(tmp_path, run_tool, None, "no such raw file")
+def test_missing_pins_file_fails(tmp_path, run_tool):
+    logic_fails(tmp_path, run_tool, "no such raw file",
+                arguments=("--logic-raw", "seq.raw", "--pins-raw", "other.raw"))
 
 
-def test_missing_logic_vector_fails(tmp_path, run_tool):
-    logic = seq_record()
-    del logic["v(vdd)"]
-    logic_fails(tmp_path, run_tool, logic, "no vector 'vdd'")
+def test_wrong_logic_run_fails(tmp_path, run_tool):
+    levels = {copy: dict(table) for copy, table in EXPECTED.items()}
+    levels["fail"][66] = (0, 0, 0, 1, 0)          # MEN high in a skipped run
+    logic_fails(tmp_path, run_tool, "outputs are wrong", logic=seq_tran_record(levels=levels))
 
 
-def test_logic_sign_and_supply_checked():
-    with pytest.raises(MeasureError, match="wrong sign"):
-        measure(bare(record()), 10e-6, 90e-6, bare(seq_record(sign=-1.0)))
-    with pytest.raises(MeasureError, match="not the same corner"):
-        measure(bare(record()), 10e-6, 90e-6, bare(seq_record(vdd=1.1)))
+def test_logic_at_other_corner_fails(tmp_path, run_tool):
+    logic_fails(tmp_path, run_tool, "not the same corner", logic=seq_tran_record(vdd=1.1))
+
+
+def test_pins_shorter_than_window_fail(tmp_path, run_tool):
+    logic_fails(tmp_path, run_tool, "do not cover the window",
+                pins=pins_record([SKIP] * 30, stop=70e-6))

@@ -49,8 +49,11 @@ turned off again (design review R2).
 
 Every figure is from the schematic, since no block is drawn yet. The
 sequencer acts in every whole-circuit run, in Icarus through d_cosim behind
-the kit's standard-cell buffers; the energy of the buffers is counted, that of
-the flops is not (`signoff/pending`, key `logic_energy`).
+the kit's standard-cell buffers, which draw from a supply of their own. Its
+cells' charge enters the whole-circuit figures from their own transistor run
+at the same corner in the same bench (`benches/seq_tran.sp`, counted period by
+period by `meas/seq_energy.py`); the table's whole-circuit figures are from
+the CI run before that, with neither the cells nor the buffers in them.
 
 The rows below are the specification's (reuboost specification, section 3)
 and the project's own, measured on the schematic in the CI run of this
@@ -69,6 +72,8 @@ revision (`bash .ci/run` on a clean clone, `signoff run signoff/reuboost.toml`,
 | idle current, Voc 0, 1.3 V | at most 1 uA | | | 1.33 uA | unmet |
 | model agreement | at most 5 pp | | | | not built |
 | sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | met |
+| sequencer cells on transistors, wrong outputs | 0 | 0 | 0 | 0 | met |
+| sequencer cells, frame-mean current with every run skipped | at most 0.45 uA at fast | 0.061 uA | 0.038 uA | 0.521 uA | unmet at fast |
 | sequencer slack and routing | | | | | not built |
 | zcs unarmed trips, Voc 0.06 to 0.2 V | 0 | 0 | 0 | 0 | met |
 | N and P2 overlap | 0 ns | 0 | 0 | 0 | met |
@@ -84,9 +89,9 @@ revision (`bash .ci/run` on a clean clone, `signoff run signoff/reuboost.toml`,
 Other figures of the same run: efficiency at Voc 0.1 V is 73.0 % at tt,
 68.3 % at slow (0.8 V) and 37.6 % at fast (1.3 V), where the controller draws
 7.3 uW; controller power at Voc 0.2 V is 0.82 uW at slow (0.8 V) and 4.81 uW at
-fast (1.3 V). In an earlier revision at tt, a separate replay of the
-sequencer's transistor netlist added 0.22 uW to the controller power. What is not met or
-not built stands in `signoff/pending` with its reason.
+fast (1.3 V). The two sequencer rows are from `signoff sim` runs of the
+bench `seq_tran` of this revision at each corner. What is not met or not built
+stands in `signoff/pending` with its reason.
 
 ## 2. Use
 
@@ -112,9 +117,9 @@ means that everything that failed stands in `signoff/pending`.
 | folder | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block: lsw, psw, hdiv, zcs, foc_sh, mppt_cmp, and the levels core and reuboost |
-| `rtl/` | the sequencer `seq.sv`, its synthesis script and netlist writer, its d_cosim wrapper |
+| `rtl/` | the sequencer `seq.sv`, its synthesis script and netlist writer (with estimated wire loads), its d_cosim wrapper |
 | `tb/` | the sequencer's self-checking testbench and reset test |
-| `benches/` | ngspice decks, the board around the circuit (`whole.inc`, `stage.inc`), the generated step-control sources, and `run_deck.py`, which reruns a deck with other ngspice options when ngspice stops |
+| `benches/` | ngspice decks, the board around the circuit (`whole.inc`, `stage.inc`), the generated step-control sources, `run_deck.py`, which reruns a deck with other ngspice options when ngspice stops and runs the sequencer's cells after a whole-circuit deck, and `seq_preset.py`, which writes the flop states that start them mid-frame |
 | `meas/` | measurement scripts (Python, numpy) run after the decks |
 | `tests/` | pytest tests of the measurement scripts; inputs the project writes are in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |

@@ -1,8 +1,10 @@
 # reuboost design review record
 
 Two reviews of the plan were held by reading, before design work. The first
-found R1 to R7, the second found S1 to S3. Each fault is listed below with the
-fix taken into the design and the run or test that shows it. The state is the
+found R1 to R7, the second found S1 to S3; a review of the first whole
+circuit found F1 to F8, of which the sequencer's are listed here. Each fault
+is listed below with the fix taken into the design and the run or test that
+shows it. The state is the
 one of the runs listed in the README's table of results. All figures are from
 the schematic.
 
@@ -22,3 +24,5 @@ exist yet). Rows marked pending or unmet stand in `signoff/pending`.
 | S1 | a pulse too small to arm the comparator leaves the output switch on until CLK rises | high | the timeout trip: an unarmed PON is reset 20 to 80 ns after it rose, and the damper then turns on | `zcs_delay` at Voc 0.06 V (row `zcs_unarmed`); `low_voc` at 60 and 90 mV (row `low_voc_net`) | no unarmed trip at 60 mV; net power unmet at fast, 60 mV, where the guard skips the run |
 | S2 | the mismatch bench counts on-time charge as forward charge | high | forward charge is integrated only from each N turn-off to the next zero crossing; reverse charge over the whole record; the 5 % limit unchanged | `tests/test_zcs_mc.py` (the late-opening case gives `zcs_ok = 0`) | met |
 | S3 | the MPPT comparator's random offset has no limit or mismatch run | high | input pair of 20 um2 and mirror of 60 um2 per device | `mppt_offset` with 30 fixed-seed samples at the 50 mV input level (row `mppt_sigma`, sigma at most 1 mV) | unmet: 1.05 mV |
+| F6 | the sequencer's own current is in no figure, and its 66 cells leak 0.59 to 0.82 uA at fast | high | 38 cells: a counter of six twisted-ring pairs, decoded DIV_EN and GUARD, SAMPLE's flop clocked once per 64 periods, MEN as the guard's register, FIRE's clock gated by MEN (`doc/notes/seq-fewest-cells.md`); the cells' charge per period of each kind, from their own run at the same corner, added to every whole-circuit figure (`doc/notes/seq-energy-run.md`) | `seq_tran` at every corner (rows `sequencer_cells`, `sequencer_idle`); `harvest`, `idle`, `low_voc` print `plogic_uw` or `ilogic_ua` | function met at every corner; budget unmet: 0.521 uA at fast (0.45 allowed), 0.061 uA at tt |
+| F7 | CI would not land on a 2-core machine | high | the cells' own run in each whole-circuit bench is two copies started in period 59, 41 to 51 s at each corner; the whole-circuit decks' own run times are not changed here | `.ci/run` wall times | pending: about 20 core-minutes of cell runs in a whole CI (22 whole-circuit runs and 3 `seq_tran`) |

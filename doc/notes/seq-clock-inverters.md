@@ -10,3 +10,7 @@ Fix: rtl/synth.tcl runs opt_merge after dfflibmap, which merges the
 identical inverters before abc. The mapped netlist has one inverter on CLK
 (clock_n), driving the prescaler, the output flops' gate and the frame
 gate.
+
+**Later.** The present netlist takes every flop's clock from a placed
+inverter or a counter pin, so dfflibmap adds no inverter and opt_merge is no
+longer run.

@@ -13,8 +13,12 @@ small" at clock edges, also with breakpoints just after each edge, with a
 2 ns maximum step and with gear and rshunt. A 140 us run at fast with coarse
 steps also counted wrongly (see seq-timestep-stall.md).
 
-**Now.** The benches carry the co-simulated sequencer only; its output
-buffers are transistors and their energy is counted, the flops' is not. The
-open item stands in `signoff/pending` (key `logic_energy`) with the figures
-above; the sequencer's leakage at fast alone is 0.59 to 0.82 uA
-(seq-leakage-fast.md).
+**Now.** The same command bench runs `benches/seq_tran.sp` at the same
+corner after the whole circuit: two copies of the cell netlist started mid-frame
+(`seq-cell-steps.md`), about 45 s. It gives the cells' charge per clock
+period of each kind (pause, skipped run, passed run, and the extra of a CMP
+edge, a FIRE edge and a period with FIRE high), and `meas/seq_energy.py`
+adds the charge of every period of the whole-circuit run's window from the
+sequencer's pins, which `benches/run_deck.py` records in that run. The
+co-simulation's output buffers now run from a supply of their own, so their
+current is not counted twice.

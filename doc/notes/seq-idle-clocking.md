@@ -10,3 +10,8 @@ Fix: the output flops sit behind a second sg13g2_lgcp_1 gate, enabled for
 the edge that starts period 0, from the edge that starts period 56 to the
 one that starts period 64, and through a passed run. A skipped run now
 clocks the prescaler and the two gates only.
+
+**Later.** The twisted-ring counter that replaced the prescaler
+(`seq-fewest-cells.md`) needs no clock gate: each pair is clocked by the
+one before it, SAMPLE's flop once per 64 periods, and FIRE's only while MEN
+is high.

@@ -8,4 +8,5 @@ The flops carry about two thirds of the cells' leakage in the kit's
 Liberty tables, and the design needs at least 13 of them, so no mapping of
 this logic onto the kit's cells meets 0.2 uA.
 
-Not fixed: the budget is unmet and is left to the idle allocation.
+Not fixed here. The architecture now gives the sequencer 0.45 uA at fast, and
+the fewest-cells design that followed is in `seq-fewest-cells.md`.

@@ -12,3 +12,7 @@ on foc_sh and mppt_cmp alone.
 that starts period 0, which the output gate now clocks). The comparator has
 112 us to start before SAMPLE. The cost is its current over 56 more periods of
 4096.
+
+**Later.** With the bias reference iref on MEN, MEN is low in period 0 of
+every frame and while RST_N is low, so that iref restarts each frame, and high
+from period 1; the comparator then has 110 us before SAMPLE.

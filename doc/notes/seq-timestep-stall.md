@@ -13,3 +13,7 @@ edge carry the run through at tt (57 pulses, no errors, 10 minutes for
 flip can land on the wrong state. Correct cell-level runs need steps of
 tens of picoseconds through every edge, so the whole-circuit benches run
 the sequencer in Icarus (d_cosim) behind transistor buffers.
+
+**Later.** Estimated wire loads, 0.25 ns steps through each CLK edge and
+copies started mid-frame carry the cell netlist through at every corner in
+under a minute (`seq-cell-steps.md`).
