@@ -96,20 +96,27 @@ class LogicCharges:
         return charge / (FRAME * self.period)
 
 
-def clock_periods(time, clk, vdd):
-    """CLK falls, and per period between falls the middle of its high half."""
+def clock_periods(time, clk, vdd, last=False):
+    """CLK falls, and per period between falls the middle of its high half.
+
+    With last, a period that the record cuts after its CLK rise counts too:
+    it ends a median period after its fall, and is read up to the record's end.
+    """
     falls = crossings(time, clk, vdd / 2, "fall")
     rises = crossings(time, clk, vdd / 2, "rise")
     if len(falls) < 2:
         raise MeasureError("clk falls through vdd/2 %d times; no whole period" % len(falls))
+    ends = list(falls[1:])
+    if last and rises[-1] > falls[-1]:
+        ends.append(falls[-1] + np.median(np.diff(falls)))
     reads = []
-    for start, stop in zip(falls[:-1], falls[1:]):
+    for start, stop in zip(falls, ends):
         inside = rises[(rises > start) & (rises < stop)]
         if len(inside) != 1:
             raise MeasureError("clk rises %d times between the falls at %.6g and %.6g us; clk is garbled"
                                % (len(inside), start * 1e6, stop * 1e6))
-        reads.append(0.5 * (inside[0] + stop))
-    return falls, np.array(reads)
+        reads.append(0.5 * (inside[0] + min(stop, time[-1])))
+    return np.append(falls[:1], ends), np.array(reads)
 
 
 def read_logic(name):
@@ -214,7 +221,7 @@ def run_periods(pins, logic, label="pins record"):
     if abs(vdd - logic.vdd) > SUPPLY_MATCH * abs(logic.vdd):
         raise MeasureError("%s runs at vdd %.6g V, the logic run at %.6g V; not the same corner"
                            % (label, vdd, logic.vdd))
-    falls, reads = clock_periods(time, pins["clk"], vdd)
+    falls, reads = clock_periods(time, pins["clk"], vdd, last=True)
     periods = np.diff(falls)
     if np.any(np.abs(periods - logic.period) > PERIOD_MATCH * logic.period):
         worst = periods[np.argmax(np.abs(periods - logic.period))]

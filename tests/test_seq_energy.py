@@ -154,8 +154,9 @@ def test_periods_of_a_passed_run(tmp_path):
             skip + c0 + KINDS["cmp_rise"],
             skip + c0 + KINDS["fire_rise"] + KINDS["fire_high"],
             skip + c0 + KINDS["fire_high"] + KINDS["cmp_fall"],
-            skip + c0 + KINDS["fire_fall"]]
-    assert starts == pytest.approx(2e-6 * np.arange(1, 9), abs=2e-9)
+            skip + c0 + KINDS["fire_fall"],
+            skip + c0]                     # cut by the record's end, after its CLK rise
+    assert starts == pytest.approx(2e-6 * np.arange(1, 10), abs=2e-9)
     assert np.isnan(values[0])
     assert values[1:] == pytest.approx(hand[1:], rel=1e-6)
 
@@ -209,3 +210,14 @@ def test_window_outside_periods_fails(tmp_path, start, stop):
     periods = run_periods(bare(pins_record([SKIP] * 8)), charges)
     with pytest.raises(MeasureError):
         charge_window(periods, start, stop)
+
+
+def test_window_to_the_record_end_counts_the_cut_period(tmp_path):
+    charges = logic(tmp_path)
+    # the record ends 0.6 period after the last fall, past that period's CLK rise
+    record = bare(pins_record([SKIP] * 9))
+    end = record["time"][-1]
+    periods = run_periods(record, charges)
+    fall = 16e-6 + 1e-9
+    assert charge_window(periods, fall - PERIOD, end) == pytest.approx(
+        KINDS["skip"] * (1 + (end - fall) / PERIOD), rel=1e-6)

@@ -90,7 +90,10 @@ Other figures of the same run: efficiency at Voc 0.1 V is 73.0 % at tt,
 68.3 % at slow (0.8 V) and 37.6 % at fast (1.3 V), where the controller draws
 7.3 uW; controller power at Voc 0.2 V is 0.82 uW at slow (0.8 V) and 4.81 uW at
 fast (1.3 V). The two sequencer rows are from `signoff sim` runs of the
-bench `seq_tran` of this revision at each corner. What is not met or not built
+bench `seq_tran` of this revision at each corner. With the cells counted,
+`signoff sim` runs of this revision gave: harvest at tt, Voc 0.2 V,
+82.2 % with 2.31 uW of controller power, 0.09 uW of it the cells'; idle at fast
+1.83 uA, 0.52 uA of it the cells'; low_voc at fast, Voc 60 mV, -2.10 uW. What is not met or not built
 stands in `signoff/pending` with its reason.
 
 ## 2. Use

@@ -19,8 +19,8 @@ exist yet). Rows marked pending or unmet stand in `signoff/pending`.
 | R3 | tracking misses 10 % at Voc 0.1 V | high | divider ratio 0.467; comparator offset +1.1 mV at tt | `mppt_offset` (rows `mppt_voff`, `mppt_delay`, `mppt_sigma`); tracking row | tracking met (at most 3.8 %); comparator delay unmet (7.1 us at slow) |
 | R4 | the harvest window's energy guard rejects normal runs | medium | the window starts and ends on the CLK fall after a skipped period, at least 100 periods; only a drift of the 10-period mean of Vin over 2 % of Voc fails the run | `tests/test_harvest.py` (one skip apart gives the exact efficiency, a drift fails, a truncated file fails) | met |
 | R5 | between Voc 6 and 50 mV every pulse drains VOUT | high | low-Voc guard in period 63: VHOLD against VLOW (about 25 mV of VDD); below it the run is skipped and the comparator is off | `low_voc` at Voc 20 and 40 mV (row `low_voc_drain`); idle row | no pulse fires below the guard at any corner; the drain is unmet at fast (1.12 uA, output-switch leakage) |
-| R6 | idle current over 1 uA with the clock running | high | 6-bit full-rate prescaler with the upper count clock-gated; comparator off after a failed guard; P switch length from a leakage run | `idle` at fast (idle row) | unmet: 1.33 uA without the sequencer's flops |
-| R7 | whole-circuit runs too long for CI | medium | the sequencer runs in Icarus through d_cosim behind the kit's buffers; its transistor netlist alone took 10 min for 400 us at tt and stopped at slow and fast, so its own energy is not yet in the figures (`doc/notes/seq-energy-run.md`) | `.ci/run` prints each run's wall time | partly met: runs fit in CI; logic energy pending |
+| R6 | idle current over 1 uA with the clock running | high | 6-bit full-rate prescaler with the upper count clock-gated; comparator off after a failed guard; P switch length from a leakage run | `idle` at fast (idle row) | unmet: 1.83 uA at fast with the sequencer's cells, 0.52 uA of it, counted |
+| R7 | whole-circuit runs too long for CI | medium | the sequencer runs in Icarus through d_cosim behind the kit's buffers; its cells' charge per period comes from a run of the cell netlist alone, started mid-frame, in the same bench (`doc/notes/seq-energy-run.md`) | `.ci/run` prints each run's wall time | partly met: runs fit in CI; the cells' energy comes from their own run in each bench (F6) |
 | S1 | a pulse too small to arm the comparator leaves the output switch on until CLK rises | high | the timeout trip: an unarmed PON is reset 20 to 80 ns after it rose, and the damper then turns on | `zcs_delay` at Voc 0.06 V (row `zcs_unarmed`); `low_voc` at 60 and 90 mV (row `low_voc_net`) | no unarmed trip at 60 mV; net power unmet at fast, 60 mV, where the guard skips the run |
 | S2 | the mismatch bench counts on-time charge as forward charge | high | forward charge is integrated only from each N turn-off to the next zero crossing; reverse charge over the whole record; the 5 % limit unchanged | `tests/test_zcs_mc.py` (the late-opening case gives `zcs_ok = 0`) | met |
 | S3 | the MPPT comparator's random offset has no limit or mismatch run | high | input pair of 20 um2 and mirror of 60 um2 per device | `mppt_offset` with 30 fixed-seed samples at the 50 mV input level (row `mppt_sigma`, sigma at most 1 mV) | unmet: 1.05 mV |
