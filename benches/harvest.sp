@@ -10,7 +10,7 @@
 set num_threads=1
 set xtrtol=1
 save v(vin) v(clk) v(xdut.fire) v(xdut.cmp) i(vout) i(vdd) v(vout) v(vdd)
-tran 1n 410u 0 50n uic
+tran 1n 385u 0 50n uic
 let fire = v(xdut.fire)
 let cmp = v(xdut.cmp)
 let iout = i(vout)

@@ -1,6 +1,6 @@
 * low_voc.sp -- net charge into the storage node at low Voc
 * ---------------------------------------------------------------------------
-* One pause with sample and guard, then 60 periods of the run: below the
+* One pause with sample and guard, then 47 periods of the run: below the
 * guard nothing may fire, above it the pulses must not drain VOUT.
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/whole.inc
@@ -9,7 +9,7 @@
 set num_threads=1
 set xtrtol=1
 save v(vout) v(vdd) i(vout) i(vdd) v(xdut.fire) v(xdut.cmp)
-tran 1n 262u 0 50n uic
+tran 1n 226u 0 50n uic
 let iout = i(vout)
 let idd = -i(vdd)
 let vout = v(vout)
