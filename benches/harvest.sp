@@ -2,7 +2,11 @@
 * ---------------------------------------------------------------------------
 * Reset low 3 us, one pause of 64 periods with sample and guard, then the
 * run. meas/harvest.py picks a window of at least 100 periods that starts and
-* ends on the CLK fall after a skipped period.
+* ends on the CLK fall after a skipped period (or, if every period fires,
+* on CLK falls 100 periods apart), from 180 us: 25 periods after the pause,
+* since at fast, 1.3 V, Voc 0.2 V the loop's mean Vin settles only by about
+* 176 us (signoff sim harvest, schematic). The record ends at 410 us, room
+* for a loop pattern of up to 9 periods after the 100.
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/whole.inc
 
@@ -10,7 +14,7 @@
 set num_threads=1
 set xtrtol=1
 save v(vin) v(clk) v(xdut.fire) v(xdut.cmp) i(vout) i(vdd) v(vout) v(vdd)
-tran 1n 385u 0 50n uic
+tran 1n 410u 0 50n uic
 let fire = v(xdut.fire)
 let cmp = v(xdut.cmp)
 let iout = i(vout)

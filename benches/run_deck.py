@@ -43,6 +43,14 @@ OPTIONS      = ((BASE_OPTIONS, BASE_TRTOL),
                  BASE_TRTOL),
                 (BASE_OPTIONS, "set xtrtol=7"))
 
+# ---- whole-circuit decks ----
+# A charge tolerance of 1e-15 C in place of 1e-16 C: a third fewer time
+# points, mostly at the logic edges, with the same figures at tt (79.19 %
+# against 79.19 %, tracking 0.78 % against 0.78 %; doc/notes/bench-step-control.md).
+# The base sets follow as retries.
+WHOLE_OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15"
+WHOLE_SETS    = ((WHOLE_OPTIONS, BASE_TRTOL),) + OPTIONS
+
 # ---- the sequencer's cells alone ----
 # No rshunt here: at slow the cells leak well under a nanoampere.
 LOGIC_OPTIONS = ".option reltol=1e-3 klu"
@@ -96,12 +104,15 @@ def spiceinit(folder):
 
 def attempts(folder, deck, text, label="options_set"):
     """Run the deck with each option set in turn until one completes."""
-    if BASE_OPTIONS in text:
+    if WHOLE_OPTIONS in text:
+        base, sets = WHOLE_OPTIONS, WHOLE_SETS
+    elif BASE_OPTIONS in text:
         base, sets = BASE_OPTIONS, OPTIONS
     elif LOGIC_OPTIONS in text:
         base, sets = LOGIC_OPTIONS, LOGIC_SETS
     else:
-        raise RunError(f"{deck} sets neither the bench options '{BASE_OPTIONS}' nor '{LOGIC_OPTIONS}'")
+        raise RunError(f"{deck} sets none of the bench options '{WHOLE_OPTIONS}', '{BASE_OPTIONS}' "
+                       f"or '{LOGIC_OPTIONS}'")
     errors = []
     tried = set()
     for index, (options, trtol) in enumerate(sets):

@@ -26,4 +26,4 @@ Rrst  rsts  rst_n 1k
 XDUT  vin lx vout vdd 0 clk rst_n reuboost
 * fine steps after each CLK fall of the run
 .include $ROOT/benches/steps_run.inc
-.option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16
+.option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15

@@ -9,7 +9,10 @@ skipped high half, so the input capacitor holds nearly the same charge at both
 ends and its stored energy drops out of the balance.  The drift guard compares
 the mean of vin over the 10 clock periods that end at the window's first event
 with the mean over the 10 periods that end at its last event, so both means see
-the same phase of the limit cycle.
+the same phase of the limit cycle. A run in which every period from the start
+fires (a generator stiffer than the converter's input resistance) has no such
+event; its window then starts on a CLK fall and ends a whole number of
+periods later.
 
 With --logic-raw and --pins-raw, the charge of the sequencer's cells in each
 clock period of the window (meas/seq_energy.py: the cells' own run at the same
@@ -65,9 +68,28 @@ def clock_halves(time, clk, fire, level):
 
 
 def choose_window(falls, state, start, min_cycles):
-    events = np.flatnonzero((state == 0) & (falls >= start))
-    if len(events) == 0:
-        raise MeasureError("no loop event (CLK fall after a skipped cycle) at or after %.6g us" % (start * 1e6))
+    """First and last CLK fall of the window, as indices into falls.
+
+    The window starts on the first CLK fall after a skipped high half at or
+    after `start` and ends on the first such fall at least `min_cycles`
+    periods later. When no high half from `start` on was skipped (a generator
+    stiffer than the converter's input resistance fires every period), the
+    window starts on the first CLK fall at or after `start` and ends
+    `min_cycles` periods later: every period then repeats the same charge.
+    """
+    after = np.flatnonzero(falls >= start)
+    if len(after) == 0:
+        raise MeasureError("no CLK fall at or after %.6g us" % (start * 1e6))
+    if not np.any(state[after] == 0):
+        first = after[0]
+        if not np.all(state[after] == 1):
+            raise MeasureError("no loop event (CLK fall after a skipped cycle) at or after %.6g us, "
+                               "and not every period from there fired" % (start * 1e6))
+        if first + min_cycles >= len(falls):
+            raise MeasureError("every period fired from %.6g us, but the record holds fewer than %d "
+                               "periods after it; record too short" % (falls[first] * 1e6, min_cycles))
+        return first, first + min_cycles
+    events = after[state[after] == 0]
     first = events[0]
     later = events[events - first >= min_cycles]
     if len(later) == 0:

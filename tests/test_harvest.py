@@ -28,7 +28,7 @@ def pulse_charge(period):
     return 2.0e-10 * (1 + 0.2 * np.sin(0.7 * period))
 
 
-def limit_cycle(periods=125, offset=0.0, drift=0.0, iout_sign=1.0):
+def limit_cycle(periods=125, offset=0.0, drift=0.0, iout_sign=1.0, pattern=PATTERN):
     """Knots of every vector over `periods` clock periods."""
     clk_t, clk_v, fire_t, fire_v = [], [], [0.0], [1.0]
     vin_t, vin_v = [], []
@@ -36,21 +36,27 @@ def limit_cycle(periods=125, offset=0.0, drift=0.0, iout_sign=1.0):
     idd_t, idd_v = [0.0], [IDLE]
 
     # vin is set so that its time mean over one pattern is Voc/2 + offset
-    level = VOC / 2 + offset + 4.5e-3
+    # (with every period fired, vin falls by STEP in each high half and
+    # rises by STEP in each low half, so its mean is level - STEP / 2)
+    every = set(pattern) == {"F"}
+    level = VOC / 2 + offset + (STEP / 2 if every else 4.5e-3)
     for period in range(periods):
         start = period * PERIOD
-        fired = PATTERN[period % len(PATTERN)] == "F"
+        fired = pattern[period % len(pattern)] == "F"
         clk_t += [start, start + EDGE, start + PERIOD / 2, start + PERIOD / 2 + EDGE]
         clk_v += [0.0, VDD, VDD, 0.0]
 
         # FIRE changes at the CLK fall ahead of the high half it gates
-        following = PATTERN[(period + 1) % len(PATTERN)] == "F"
+        following = pattern[(period + 1) % len(pattern)] == "F"
         fire_t += [start + PERIOD / 2 + EDGE, start + PERIOD / 2 + 2 * EDGE]
         fire_v += [fire_v[-1], VDD if following else 0.0]
 
         vin_t += [start, start + PERIOD / 2]
-        vin_v += [level, level - 2 * STEP if fired else level + STEP]
-        level = vin_v[-1] + STEP
+        if every:
+            vin_v += [level, level - STEP]
+        else:
+            vin_v += [level, level - 2 * STEP if fired else level + STEP]
+            level = vin_v[-1] + STEP
 
         if fired:
             charge = pulse_charge(period)
@@ -63,7 +69,7 @@ def limit_cycle(periods=125, offset=0.0, drift=0.0, iout_sign=1.0):
     stop = periods * PERIOD
     vin_t.append(stop)
     vin_v.append(level)
-    fire_v[0] = VDD if PATTERN[0] == "F" else 0.0
+    fire_v[0] = VDD if pattern[0] == "F" else 0.0
 
     vin_v = np.array(vin_v) + drift * np.array(vin_t)
     for knot_times, knot_values in ((fire_t, fire_v), (iout_t, iout_v), (idd_t, idd_v)):
@@ -235,15 +241,57 @@ def test_short_record_fails():
 
 
 def test_start_after_record_fails():
-    with pytest.raises(MeasureError, match="no loop event"):
+    with pytest.raises(MeasureError, match="no CLK fall"):
         figures(limit_cycle(), start_us=260)
 
 
-def test_no_skipped_cycle_fails():
-    vectors = bare(limit_cycle())
-    vectors["fire"] = np.full_like(vectors["fire"], VDD)
-    with pytest.raises(MeasureError, match="no loop event"):
-        measure(vectors, VOC, START_US * 1e-6, 100, RTH)
+def every_fired_expected(first_fall, last_fall):
+    """Figures of an every-fired window from CLK fall first_fall to last_fall.
+
+    The window holds the pulses that follow the falls first_fall to
+    last_fall - 1 and the supply spikes of the CLK rises after first_fall.
+    """
+    cycles = last_fall - first_fall
+    duration = cycles * PERIOD
+    p_out = VDD * sum(pulse_charge(period) for period in range(first_fall, last_fall)) / duration
+    p_ctrl = VDD * (IDLE + cycles * 0.5 * SPIKE * 10e-9 / duration)
+    return {
+        "eff_pct":          100 * (p_out - p_ctrl) / (VOC ** 2 / (4 * RTH)),
+        "pout_uw":          p_out * 1e6,
+        "pctrl_uw":         p_ctrl * 1e6,
+        "window_cycles":    cycles,
+        "pulses_per_cycle": 1.0,
+        "vin_mean_mv":      100.0,
+        "track_err_pct":    0.0,
+    }
+
+
+def test_every_period_fired_gives_hand_efficiency():
+    # no skipped period: the window runs from the first CLK fall at or after
+    # 30 us (period 15's, at 31 us) for 100 whole periods
+    result = figures(limit_cycle(pattern="F"))
+    hand = every_fired_expected(15, 115)
+    assert result["window_cycles"] == 100
+    for name, value in hand.items():
+        assert result[name] == pytest.approx(value, rel=1e-9, abs=1e-9), name
+
+
+def test_every_period_fired_window_moves_with_start():
+    result = figures(limit_cycle(pattern="F"), start_us=34)
+    assert result["eff_pct"] == pytest.approx(every_fired_expected(17, 117)["eff_pct"], rel=1e-9)
+    assert result["eff_pct"] != pytest.approx(every_fired_expected(15, 115)["eff_pct"], rel=1e-6)
+
+
+def test_every_period_fired_short_record_fails():
+    with pytest.raises(MeasureError, match="record too short"):
+        figures(limit_cycle(periods=112, pattern="F"))
+
+
+def test_no_skip_after_a_late_run_of_fired_periods_and_skips_fails():
+    # skips before the start, then one skipped period after it too few
+    # periods before the end: that is a short record, not an every-fired run
+    with pytest.raises(MeasureError, match="record too short"):
+        figures(limit_cycle(periods=125, pattern="F" * 60 + "S" + "F" * 64))
 
 
 def test_too_few_periods_before_window_fails():

@@ -40,3 +40,44 @@ about twice the time. Each attempt's deck and log stay in the run folder and the
 is printed as `options_set`. The d_cosim bridges of the sequencer had 10 ps delays and one threshold
 at VDD/2, which force steps of that size at every clock edge; they now have
 1 ns delays and thresholds at 0.3 and 0.7 VDD.
+
+## Run time of the whole-circuit decks (design review F7)
+
+**Seen.** A harvest run at tt took 14.5 to 18 minutes on one thread, against
+the plan's 8. Its record (signoff sim harvest tt, Voc 0.2 V, schematic, to
+385 us) held 198,400 accepted time points: 541 in each pause period, 1,276 in
+each run period, of which 430 fall in the 5 ns after each CLK fall, 250 in
+the 5 ns after each CLK rise and 280 between 50 and 100 ns after the fall.
+
+**Cause.** ngspice runs a circuit with d_cosim at a truncation tolerance of 1
+(xtrtol), and at a charge tolerance of 1e-16 C every logic edge is followed
+in steps of tens of picoseconds. Runs of parts alone, 30 us each at tt:
+hdiv alone took 9,437 points (about 630 a period), its two clock inverters
+alone 2,863; without CLK on hdiv, 24 us of the whole circuit's pause took
+3,865 points against 9,437. hdiv's logic chain (clock buffers, non-overlap,
+dead time, drivers) is the largest share; its switches and capacitors are
+not (without them, 8,923 to 9,407).
+
+**Tried.**
+
+| change | points | figures | kept |
+|---|---|---|---|
+| charge tolerance 1e-15 C (hdiv alone) | 5,812 of 9,437 | - | - |
+| charge tolerance 1e-14 C (hdiv alone) | 3,389 of 9,437 | - | no: in an earlier whole-circuit run it fired every period, a hold-charge error |
+| charge tolerance 1e-15 C, whole harvest at tt | 133,500 of 198,400 accepted (180,100 with rejected) | 79.19 % and 0.78 % against 79.19 % and 0.78 % | yes |
+| the same at slow (Voc 0.2 V, 0.8 and 1.1 V) and fast (1.1 V) | - | ran through, 70.03 / 80.60 / 77.16 % | yes |
+| truncation tolerance 3 with 1e-15 C | 70,200 by 249 us | stopped: timestep too small at a CLK rise, cause unrecorded | no |
+| step corners every 20 ns in place of 10 ns, with 1e-15 C | 173,800 of 180,100 (with rejected) | - | no: 3.5 % fewer |
+
+The earlier attempts of this note (truncation tolerance 7 and 3, charge
+tolerance 1e-14, reltol 2e-3, abstol 1e-10, the trapezoidal rule, maxord,
+itl4, KLU, rshunt, forced 2 and 5 ns steps, a self-capacitance and parallel
+resistance on the inductor, a longer damper resistor) each stopped on
+"timestep too small" in at least one whole-circuit case.
+
+**Fix.** The whole-circuit decks (`benches/whole.inc`) run at 1e-15 C first,
+and `benches/run_deck.py` falls back to the earlier sets only when ngspice
+stops. The harvest run at tt is still over the plan's 8 minutes (770 s of
+analysis on a loaded machine with 1e-15 C, about 18 minutes before): F7 is
+met only in part, and what is left is hdiv's logic edges and the zcs
+decision, which the tolerances above cannot thin without stopping.
