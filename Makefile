@@ -9,9 +9,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all harvest test pytest signoff pending clean
 
 include mk/seq.mk
+include mk/layout.mk
 
 # ---- everything from source ----
-all: seq-netlist seq-preset seq-cosim benches/steps.inc benches/steps_run.inc
+all: seq-netlist seq-preset seq-cosim benches/steps.inc benches/steps_run.inc layout
 
 # ---- main job: whole circuit at typical ----
 harvest: all
@@ -36,5 +37,5 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-clean: seq-clean
+clean: seq-clean layout-clean
 	rm -rf build
