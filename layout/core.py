@@ -31,7 +31,7 @@ ZCS = os.environ.get('ZCS_SPICE', os.path.join(ROOT, 'ip/zcs.spice'))
 L = db.Layout()
 L.dbu = 0.001
 LAYER = {name: L.layer(num, dt) for name, (num, dt) in dict(
-    activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0),
+    activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0),
     v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0), nwell=(31, 0),
     m5pin=(67, 2), m5txt=(67, 25), tm1pin=(126, 2), tm1txt=(126, 25)).items()}
 W = 0.3        # width of straps, stubs, tracks and trunks
@@ -298,7 +298,7 @@ def block(name, rows, ports):
     for p in ports:
         box(top, 'm5pin', xt[p] - 0.15, height - 0.6, xt[p] + 0.15, height)
         top.shapes(LAYER['m5txt']).insert(db.Text(p, db.Trans(um(xt[p]), um(height - 0.3))))
-    return top, {p: xt[p] for p in ports}, height
+    return top, {p: (xt[p], W) for p in ports}, height
 
 
 def rows_of(units, width):
@@ -348,12 +348,97 @@ def dummy(path, model, rail, size):
     return device(path, model, [rail] * 4, size)
 
 
-def psw_rows(group):
-    """P1 and P2 as 10 units each, interleaved, sharing MID; ntap ring around the well."""
-    p1 = next(d for d in group if d[0].upper() == 'XMP1')
-    p2 = next(d for d in group if d[0].upper() == 'XMP2')
-    a, b = split(p1, 10, 'u'), split(p2, 10, 'u')
-    return [u for pair in zip(a, b) for u in pair] + [device(*d) for d in group if d not in (p1, p2)]
+WIDE = 4.0     # Metal5 and TopMetal1 width of the output switch's LX and VOUT
+
+
+def pstage(p1, p2, units=10):
+    """P1 (LX-MID) and P2 (MID-VOUT) as units of 6 and 4 fingers, interleaved P1 P2 P1 ... in
+    one n-well inside an ntap ring on VOUT. M2 and M3 bands across the fingers: LX low, MID in
+    the middle, VOUT high; P1's gates joined above, P2's below. LX and VOUT leave by Metal5
+    risers WIDE um wide at the right, MID, GP1 and GP2 by thin ones at the left."""
+    cell = L.create_cell('psw_out')
+    x, cols, tops, bots = 0.0, [], [], []
+    for i in range(2 * units):
+        path, model, nets, size = (p1, p2)[i % 2]
+        src = mid = p1[2][2]                       # MID on the even columns, each unit's ends
+        d = next(n for n in nets[:3:2] if n != mid)
+        dev = pcell('pmos', w=f'{size["w"] / units:.3f}u', l=f'{size["l"]:.3f}u', ng=int(size['ng'] // units))
+        cell.insert(db.CellInstArray(dev.cell_index(), db.Trans(um(x), 0)))
+        c = sorted({(b[0], b[2]) for b in shapes(dev, (8, 0)) if b[1] < 0.1})
+        cols += [(x + (c0 + c1) / 2, src if k % 2 == 0 else d) for k, (c0, c1) in enumerate(c)]
+        gates = sorted({(b[0], b[2]) for b in shapes(dev, (5, 0))})
+        (tops if i % 2 == 0 else bots).append((x + gates[0][0], x + gates[-1][1]))
+        x += max(b[2] for b in shapes(dev, (1, 0))) + 0.6
+    X, wf = x - 0.6, p1[3]['w'] / p1[3]['ng']
+    lx_net, vout = p1[2][0], p2[2][2]
+    band = {lx_net: (0.5, 3.0), mid: (3.75, 6.25), vout: (7.0, 9.5)}
+    box(cell, 'psd', -0.18, -0.3, X + 0.18, wf + 0.3)   # one implant over the gaps between units
+    # gate bars: P1 above the fingers, P2 below
+    for spans, y0, gate in ((tops, wf + 0.18, 'GP1'), (bots, -0.48, 'GP2')):
+        for g0, g1 in spans:
+            box(cell, 'poly', g0, y0, g1, y0 + 0.30)
+            n = int((g1 - g0 - 0.14 + 0.20) // 0.36)
+            for k in range(n):
+                via(cell, 'cont', g0 + 0.15 + k * 0.36, y0 + 0.15, 0.16)
+            box(cell, 'm1', g0 + 0.02, y0 + 0.02, g1 - 0.02, y0 + 0.28)
+            array(cell, 'v1', g0 + 0.07, y0 + 0.15, g1 - 0.07, y0 + 0.15, 0.19, 0.22)
+    xg = {'GP2': -2.5, 'GP1': -3.3, mid: -4.1}
+    gp1_y, gp2_y = wf + 0.33, -0.33
+    box(cell, 'm2', xg['GP1'] - 0.15, gp1_y - 0.2, X, gp1_y + 0.2)
+    box(cell, 'm2', xg['GP2'] - 0.15, gp2_y - 0.2, X, gp2_y + 0.2)
+    # source and drain columns to their bands
+    for cx, net in cols:
+        y0, y1 = band[net]
+        box(cell, 'm1', cx - 0.105, y0 + 0.05, cx + 0.105, y1 - 0.05)
+        array(cell, 'v1', cx, y0 + 0.15, cx, y1 - 0.15, 0.19, 0.22)
+    xr = X + 2.5
+    right = {lx_net: xr + WIDE, vout: xr + 2 * WIDE + 2.0, mid: X}
+    left = {lx_net: 0.0, vout: 0.0, mid: xg[mid] - 0.15}
+    for net, (y0, y1) in band.items():
+        for lay in ('m2', 'm3'):
+            box(cell, lay, left[net], y0, right[net], y1)
+        array(cell, 'v2', max(left[net], 0.0) + 0.1, y0 + 0.1, X - 0.1, y1 - 0.1, 0.19, 0.41)
+    # ring: ntap strips on VOUT, joined on Metal1, and on the VOUT band at the right
+    for xs, ys, w, l in ((-1.6, -2.0, X + 3.2, 1.0), (-1.6, wf + 1.0, X + 3.2, 1.0),
+                         (-1.6, -0.7, 1.0, wf + 1.4), (X + 0.6, -0.7, 1.0, wf + 1.4)):
+        strip(cell, 'ntap1', xs, ys, w, l)
+    for xs in (-1.6, X + 0.6):
+        box(cell, 'm1', xs + 0.08, -1.1, xs + 0.92, wf + 1.1)
+    array(cell, 'v1', X + 0.78, band[vout][0] + 0.15, X + 1.42, band[vout][1] - 0.15, 0.19, 0.22)
+    box(cell, 'nwell', -2.0, -2.4, X + 2.0, wf + 2.4)
+    # risers to the cell's top
+    ytop = wf + 3.0
+    ports = {}
+    for net, xc in ((lx_net, xr + WIDE / 2), (vout, xr + 1.5 * WIDE + 2.0)):
+        y0, y1 = band[net]
+        for lay in ('m4', 'm5'):
+            box(cell, lay, xc - WIDE / 2, y0, xc + WIDE / 2, y1)
+        box(cell, 'tm1', xc - WIDE / 2, y0, xc + WIDE / 2, ytop)
+        for lay in ('v3', 'v4'):
+            array(cell, lay, xc - WIDE / 2 + 0.1, y0 + 0.1, xc + WIDE / 2 - 0.1, y1 - 0.1, 0.19, 0.41)
+        array(cell, 'tv1', xc - WIDE / 2 + 0.45, y0 + 0.45, xc + WIDE / 2 - 0.45, y1 - 0.45, 0.42, 0.42)
+        ports[net] = (xc, WIDE)
+    for net, yc in (('GP1', gp1_y), ('GP2', gp2_y), (mid, 5.0)):
+        xc = xg[net]
+        for lay in ('v2', 'v3', 'v4'):
+            via(cell, lay, xc, yc)
+        for lay in ('m3', 'm4'):
+            pad(cell, lay, xc, yc, 0.15, 0.5)
+        box(cell, 'm5', xc - 0.15, yc - 0.25, xc + 0.15, ytop)
+        ports[net] = (xc, W)
+    return cell, ports, ytop
+
+
+def psw_parts(devs, ports):
+    """The drivers and the clamp in rows; the output switch beside them."""
+    p1 = next(d for d in devs if d[0].upper() == 'XMP1')
+    p2 = next(d for d in devs if d[0].upper() == 'XMP2')
+    gp1, gp2, mid = p1[2][1], p2[2][1], p1[2][2]
+    rest = [d for d in devs if d not in (p1, p2)]
+    inner = [p for p in ports if p not in ('LX',)] + [gp1, gp2, mid]
+    drv = layout_block('psw_drv', rest, [p for p in inner if any(p in d[2] for d in rest)], {}, 60.0)
+    out = pstage(p1, p2)
+    return [(*drv, list(drv[1])), (*out, list(out[1]))]
 
 
 def centroid(group, pair, rail):
@@ -377,6 +462,90 @@ def zcs_special(devs):
     return special
 
 
+def array(cell, layer, x0, y0, x1, y1, size, space):
+    """Vias of one size filling a rectangle (its edges already inside the enclosures)."""
+    nx, ny = (max(1, int((d - size) // (size + space)) + 1) for d in (x1 - x0, y1 - y0))
+    for i in range(nx):
+        for j in range(ny):
+            via(cell, layer, x0 + (x1 - x0 - (nx - 1) * (size + space)) / 2 + i * (size + space),
+                y0 + (y1 - y0 - (ny - 1) * (size + space)) / 2 + j * (size + space), size)
+
+
+def join(name, parts, ports, gap=5.0):
+    """Cells side by side, (cell, {port: (x, width)}, height, nets at its ports), their ports
+    joined on TopMetal1 tracks above. Thin ports rise on Metal5 and reach a track by a TopVia1;
+    a wide one (the output switch's LX and VOUT) rises on TopMetal1 itself: its track is the
+    lowest, or, alone at this level, it runs straight up to the top edge. This cell's thin
+    ports rise on Metal5 at its left edge, and each port is labelled on TopMetal1."""
+    top = L.create_cell(name)
+    x, legs = 0.0, []
+    height = max(h for _, _, h, _ in parts)
+    for cell, xp, h, nets in parts:
+        x -= cell.bbox().left / 1e3
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), 0)))
+        legs += [(net, x + xp[port][0], xp[port][1], h) for port, net in zip(xp, nets)]
+        x += cell.bbox().right / 1e3 + gap
+    wide = {n for n, _, w, _ in legs if w > W}
+    alone = {n for n in wide if n in ports and sum(m == n for m, *_ in legs) == 1}
+    order = sorted(wide - alone, key=lambda n: -max(lx for m, lx, *_ in legs if m == n))
+    for net, *_ in sorted(legs, key=lambda n: n[1]):
+        if net not in order and net not in alone:
+            order.append(net)
+    y, tracks, out = height + 3.0, {}, {}
+    for net in order:
+        tw = WIDE if net in wide else 1.8
+        tracks[net] = (y + tw / 2, tw)
+        y += tw + 1.8
+    top_y = y
+    thin = [p for p in ports if p not in wide]
+    for i, net in enumerate(thin):
+        out[net] = (-gap - i * TRUNK, W)
+    for net in alone:
+        lx, w, h = next((lx, w, h) for m, lx, w, h in legs if m == net)
+        box(top, 'tm1', lx - w / 2, h - 0.5, lx + w / 2, top_y)
+        out[net] = (lx, w)
+    for net in order:
+        ty, tw = tracks[net]
+        mine = [(lx, w, h) for n, lx, w, h in legs if n == net] + ([(out[net][0], W, None)] if net in thin else [])
+        for lx, w, h in mine:
+            if w > W:
+                box(top, 'tm1', lx - w / 2, h - 0.5, lx + w / 2, ty)
+                out.setdefault(net, (lx, w)) if net in ports else None
+                continue
+            box(top, 'm5', lx - w / 2, ty if h is None else h - 0.5, lx + w / 2, top_y if h is None else ty)
+            box(top, 'm5', lx - 0.31, ty - 0.31, lx + 0.31, ty + 0.31)
+            via(top, 'tv1', lx, ty, 0.42)
+        xs = [lx for lx, _, _ in mine]
+        box(top, 'tm1', min(xs) - 1.0, ty - tw / 2, max(xs) + 1.0, ty + tw / 2)
+    for net in ports:
+        lx = out[net][0]
+        ty = tracks[net][0] if net in tracks else top_y - 1.0
+        box(top, 'tm1pin', lx - 0.9, ty - 0.9, lx + 0.9, ty + 0.9)
+        top.shapes(LAYER['tm1txt']).insert(db.Text(net, db.Trans(um(lx), um(ty))))
+    return top, {p: out[p] for p in ports}, top_y
+
+
+def hdiv_parts(devs, ports):
+    """Switches, logic and the kick capacitors beside the gates they lift; the flying
+    and reservoir capacitors in an array of their own, 2 x 5, to the right."""
+    big = [d for d in devs if d[1] == 'cap_cmim' and d[3]['w'] > 50]
+    kicks = {d[0].lower(): d for d in devs if d[1] == 'cap_cmim' and d not in big}
+    rest = [d for d in devs if d[1] != 'cap_cmim']
+
+    def beside(group, pairs):
+        units = []
+        for d in group:
+            units += [device(*kicks[k]) for k, at in pairs if at == d[0].lower()]
+            units.append(device(*d))
+        return units
+    special = {('p', 'VH'): lambda g: beside(g, [('xkn1', 'xs2'), ('xkn2', 'xrn2')]),
+               ('n', 'VSS'): lambda g: beside(g, [('xkp1', 'xrp1'), ('xkp2', 'xrp2')])}
+    sw = layout_block('hdiv_sw', rest, ports + ['top', 'bot'], special, 130.0)
+    caps = [device(*d) for d in big]
+    grid = block('hdiv_cap', [(caps[i:i + 5], None, None, False) for i in (0, 5)], ['top', 'bot', 'VH', 'VSS'])
+    return [(*sw, ports + ['top', 'bot']), (*grid, ['top', 'bot', 'VH', 'VSS'])]
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     core = read_spice(os.path.join(ROOT, 'ip/core.spice'))['core']
@@ -384,38 +553,14 @@ def main():
     cells = {}
     for name in ('psw', 'hdiv', 'iref', 'zcs'):
         sub = read_spice(os.path.join(ROOT, sources[name]))
-        devs = list(flatten(sub, name))
-        special = {('p', 'VOUT'): psw_rows} if name == 'psw' else zcs_special(devs) if name == 'zcs' else {}
-        width = {'cap_cmim': 420.0} if name == 'hdiv' else 60.0
-        cells[name] = layout_block(name, devs, sub[name]['ports'], special, width)
-    # the core: blocks side by side, their ports joined on TopMetal1 tracks above
-    top = L.create_cell('core')
-    x, legs = 0.0, []
-    height = max(h for _, _, h in cells.values())
-    for inst, pins, model, _ in core['elements']:
-        if model not in cells:
+        devs, ports = list(flatten(sub, name)), sub[name]['ports']
+        if name in ('hdiv', 'psw'):
+            cells[name] = join(name, (hdiv_parts if name == 'hdiv' else psw_parts)(devs, ports), ports)
             continue
-        cell, xp, h = cells[model]
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), 0)))
-        legs += [(net, x + xp[port], h) for port, net in zip(xp, pins)]
-        x += cell.bbox().width() / 1e3 + 5.0
-    nets = []
-    for net, *_ in sorted(legs, key=lambda n: n[1]):
-        if net not in nets:
-            nets.append(net)
-    ports = core['ports']
-    y0 = height + 3.0
-    for i, net in enumerate(nets):
-        ty = y0 + i * 3.6
-        xs = [lx for n, lx, _ in legs if n == net]
-        for lx, h in ((lx, h) for n, lx, h in legs if n == net):
-            box(top, 'm5', lx - 0.15, h - 0.5, lx + 0.15, ty)
-            pad(top, 'm5', lx, ty, 0.35)
-            via(top, 'tv1', lx, ty, 0.42)
-        box(top, 'tm1', min(xs) - 0.9, ty - 0.9, max(xs) + 0.9, ty + 0.9)
-        if net in ports:
-            box(top, 'tm1pin', min(xs) - 0.9, ty - 0.9, min(xs) + 0.9, ty + 0.9)
-            top.shapes(LAYER['tm1txt']).insert(db.Text(net, db.Trans(um(min(xs)), um(ty))))
+        cells[name] = layout_block(name, devs, ports, zcs_special(devs) if name == 'zcs' else {}, 60.0)
+    # the core: blocks side by side, their ports joined on TopMetal1 tracks above
+    parts = [(*cells[model], pins) for _, pins, model, _ in core['elements'] if model in cells]
+    top, _, _ = join('core', parts, core['ports'])
     for name, (cell, _, _) in cells.items():
         opt = db.SaveLayoutOptions()
         opt.select_cell(cell.cell_index())
