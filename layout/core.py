@@ -118,8 +118,8 @@ def flatten(subckts, name, prefix='', nets=None, params=None):
 class Unit:
     """A placed device: its cell, its width and the stubs (net, x, y of the strap) it needs."""
 
-    def __init__(self, cell, x0, x1, stubs, top):
-        self.cell, self.x0, self.x1, self.stubs, self.top = cell, x0, x1, stubs, top
+    def __init__(self, cell, x0, x1, stubs, top, m5=False):
+        self.cell, self.x0, self.x1, self.stubs, self.top, self.m5 = cell, x0, x1, stubs, top, m5
 
 
 def mos(name, kind, d, g, s, w, l, ng=1):
@@ -211,7 +211,7 @@ def cmim(name, top, bot, w, l):
     via(cell, 'v3', xt, yt)
     pad(cell, 'm3', xb, yb, 0.15)
     pad(cell, 'm3', xt, yt, 0.15)
-    return Unit(cell, -0.6, xt + 2.1, [(bot, xb, yb, False), (top, xt, yt, False)], yt + 0.9)
+    return Unit(cell, -0.6, xt + 2.1, [(bot, xb, yb, False), (top, xt, yt, False)], yt + 0.9, m5=True)
 
 
 def device(path, model, nets, size):
@@ -236,13 +236,15 @@ def strip(cell, kind, x, y, w, l):
 def block(name, rows, ports):
     """Rows bottom up, each (units, body net, tap kind or None, ring); a channel above each row."""
     top = L.create_cell(name)
-    y, xmax, channels = 0.0, 0.0, []
+    y, xmax, channels, taken = 0.0, 0.0, [], []   # taken: Metal5 in use, (x0, x1, y0, y1)
     for units, body, tapkind, ring in rows:
         stubs, x = [], 1.6 if tapkind else 0.0
         ybase = y + (3.0 if tapkind else 1.0)
         for u in units:
             x -= u.x0
             top.insert(db.CellInstArray(u.cell.cell_index(), db.Trans(um(x), um(ybase))))
+            if u.m5:
+                taken.append((x + u.x0 - 0.5, x + u.x1 + 0.5, ybase - 1.0, ybase + u.top + 1.0))
             stubs += [(net, x + sx, ybase + sy, m2) for net, sx, sy, m2 in u.stubs]
             x += u.x1 + 0.5
         ytop = ybase + max(u.top for u in units)
@@ -275,7 +277,25 @@ def block(name, rows, ports):
         for n in tracks:
             count[n] = count.get(n, 0) + 1
     trunked = list(ports) + sorted(n for n, k in count.items() if k > 1 and n not in ports)
-    xt = {n: xmax + 0.5 + i * TRUNK for i, n in enumerate(trunked)}
+    # each trunk as near the middle of its net's stubs as Metal5 is free over its span
+    span, xt = {}, {}
+    for y0, tracks, _ in channels:
+        for n, i in tracks.items():
+            a, b = span.get(n, (1e9, -1e9))
+            span[n] = (min(a, y0 + i * PITCH), max(b, y0 + i * PITCH))
+    height = y
+    for n in sorted(trunked, key=lambda n: -(height if n in ports else span.get(n, (0, 0))[1]) + span.get(n, (0, 0))[0]):
+        y0, y1 = span.get(n, (height - 1.0, height - 1.0))
+        y1 = height if n in ports else y1
+        xs = sorted(sx for _, _, stubs in channels for m, sx, *_ in stubs if m == n)
+        want = xs[len(xs) // 2] if xs else xmax
+        for k in range(10000):
+            x = want + (k + 1) // 2 * TRUNK * (1 if k % 2 else -1)
+            if x < 0.5 or any(abs(x - xt[m]) < TRUNK and span[m][0] < y1 + 1 and y0 < span[m][1] + 1 for m in xt) \
+                    or any(a - 0.15 < x < b + 0.15 and c < y1 and y0 < d for a, b, c, d in taken):
+                continue
+            break
+        xt[n], span[n] = x, (y0 - 0.15, y1)
     ytr = {}
     for y0, tracks, stubs in channels:
         for net, sx, sy, m2 in stubs:
@@ -287,11 +307,10 @@ def block(name, rows, ports):
         for net, i in tracks.items():
             ty = y0 + i * PITCH
             xs = [s[1] for s in stubs if s[0] == net] + ([xt[net]] if net in xt else [])
-            box(top, 'm4', min(xs) - 0.15, ty - 0.15, max(xs) + 0.15, ty + 0.15)
+            box(top, 'm4', min(min(xs) - 0.15, max(xs) - 0.35), ty - 0.15, max(xs) + 0.15, ty + 0.15)
             if net in xt:
                 via(top, 'v4', xt[net], ty)
                 ytr.setdefault(net, []).append(ty)
-    height = y
     for net, x in xt.items():
         ys = ytr.get(net, [height - 1.0])
         box(top, 'm5', x - 0.15, min(ys) - 0.15, x + 0.15, height if net in ports else max(ys) + 0.15)
@@ -330,7 +349,8 @@ def layout_block(name, devs, ports, special=None, width=60.0):
     for (kind, body), group in sorted(groups(devs).items(), key=lambda kv: (order[kv[0][0]], str(kv[0][1]))):
         units = special[(kind, body)](group) if (kind, body) in special else [device(*d) for d in group]
         tapkind = {'n': 'ptap1', 'p': 'ntap1'}.get(kind)
-        for r in rows_of(units, width.get(kind, 60.0) if isinstance(width, dict) else width):
+        fixed = units.pop(0) if units and isinstance(units[0], list) else []   # a matched group: a row alone
+        for r in ([fixed] if fixed else []) + rows_of(units, width.get(kind, 60.0) if isinstance(width, dict) else width):
             rows.append((r, body, tapkind, kind == 'p'))
     return block(name, rows, ports)
 
@@ -447,7 +467,7 @@ def centroid(group, pair, rail):
     ua, ub = split(a, 2, 'h'), split(b, 2, 'h')
     half = dict(a[3], w=a[3]['w'] / 2, ng=max(1, a[3].get('ng', 1) // 2))
     ends = [dummy(f'{a[0]}_dum{i}', a[1], rail, half) for i in range(2)]
-    return [ends[0], ua[0], ub[0], ub[1], ua[1], ends[1]] + [device(*d) for d in group if d not in (a, b)]
+    return [[ends[0], ua[0], ub[0], ub[1], ua[1], ends[1]]] + [device(*d) for d in group if d not in (a, b)]
 
 
 def zcs_special(devs):
@@ -487,7 +507,7 @@ def join(name, parts, ports, gap=5.0):
         x += cell.bbox().right / 1e3 + gap
     wide = {n for n, _, w, _ in legs if w > W}
     alone = {n for n in wide if n in ports and sum(m == n for m, *_ in legs) == 1}
-    order = sorted(wide - alone, key=lambda n: -max(lx for m, lx, *_ in legs if m == n))
+    order = sorted(wide - alone, key=lambda n: -max(lx for m, lx, w, _ in legs if m == n and w > W))
     for net, *_ in sorted(legs, key=lambda n: n[1]):
         if net not in order and net not in alone:
             order.append(net)
@@ -540,7 +560,7 @@ def hdiv_parts(devs, ports):
         return units
     special = {('p', 'VH'): lambda g: beside(g, [('xkn1', 'xs2'), ('xkn2', 'xrn2')]),
                ('n', 'VSS'): lambda g: beside(g, [('xkp1', 'xrp1'), ('xkp2', 'xrp2')])}
-    sw = layout_block('hdiv_sw', rest, ports + ['top', 'bot'], special, 130.0)
+    sw = layout_block('hdiv_sw', rest, ports + ['top', 'bot'], special, 100.0)
     caps = [device(*d) for d in big]
     grid = block('hdiv_cap', [(caps[i:i + 5], None, None, False) for i in (0, 5)], ['top', 'bot', 'VH', 'VSS'])
     return [(*sw, ports + ['top', 'bot']), (*grid, ['top', 'bot', 'VH', 'VSS'])]
@@ -557,7 +577,7 @@ def main():
         if name in ('hdiv', 'psw'):
             cells[name] = join(name, (hdiv_parts if name == 'hdiv' else psw_parts)(devs, ports), ports)
             continue
-        cells[name] = layout_block(name, devs, ports, zcs_special(devs) if name == 'zcs' else {}, 60.0)
+        cells[name] = layout_block(name, devs, ports, zcs_special(devs) if name == 'zcs' else {}, 100.0 if name == 'zcs' else 60.0)
     # the core: blocks side by side, their ports joined on TopMetal1 tracks above
     parts = [(*cells[model], pins) for _, pins, model, _ in core['elements'] if model in cells]
     top, _, _ = join('core', parts, core['ports'])

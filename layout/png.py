@@ -2,8 +2,8 @@
 # png.py -- picture of a GDS with the kit's layer colours
 # ==============================================================================
 # $PYTHON_EXE layout/png.py build/layout/core.gds doc/layout-core.png
-# Hides the PCells' annotation texts and the Vmim cuts, so the picture shows
-# the plates, devices and wires.
+# Hides texts and the contact and Vmim cuts, so the picture shows the plates,
+# devices and wires; its height follows the layout's aspect.
 import os
 import sys
 
@@ -23,6 +23,7 @@ while not it.at_end():
     node.visible = (node.source_layer, node.source_datatype) not in hidden and node.source_layer >= 0
     it.next()
 view.set_config('background-color', '#ffffff')
-view.set_config('text-visible', 'true')
+view.set_config('text-visible', 'false')
 view.zoom_fit()
-view.save_image(png, 1200, 800)
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, 1200, max(200, int(1200 * box.height() / box.width()) + 60))

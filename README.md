@@ -26,7 +26,7 @@ falls to zero.
    foc_sh: rhigh divider (DIV_EN), N sample switch (SAMPLE), 30 pF hold = VHOLD
    mppt_cmp: CMP = (VIN, or VLOW while GUARD) > VHOLD  -->  seq (CLK fall): FIRE DIV_EN SAMPLE GUARD MEN
    lsw: NG = CLK . FIRE . /PON      zcs: PON set once N is off, reset when LX falls below VOUT
-   core (to be drawn) = psw + hdiv + zcs
+   core (drawn, layout/core.py) = psw + hdiv + zcs + iref
 ```
 
 The top cell `reuboost` has these ports:
@@ -110,7 +110,7 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 
 The project needs these tools from the machine: the sign-off command `signoff`,
 ngspice 45 with its d_cosim and Icarus bridge (`ivlng`), Yosys with read_slang,
-Icarus Verilog, Verilator, Python 3 with numpy and pytest, and the IHP SG13G2
+Icarus Verilog, Verilator, Python 3 with numpy, pytest and KLayout's module, and the IHP SG13G2
 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is its
 verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
@@ -125,5 +125,6 @@ means that everything that failed stands in `signoff/pending`.
 | `benches/` | ngspice decks, the board around the circuit (`whole.inc`, `stage.inc`), the generated step-control sources, `run_deck.py`, which reruns a deck with other ngspice options when ngspice stops and runs the sequencer's cells after a whole-circuit deck, and `seq_preset.py`, which writes the flop states that start them mid-frame |
 | `meas/` | measurement scripts (Python, numpy) run after the decks |
 | `tests/` | pytest tests of the measurement scripts; inputs the project writes are in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | `core.py`, the KLayout script that draws the core (psw, hdiv, iref, zcs) from the kit's PCells (`make layout` writes `build/layout/*.gds`), and `png.py`, which draws `doc/layout-core.png` (`make layout-png`) |
+| `signoff/` | the configurations (`reuboost.toml` of the whole circuit, `core.toml` of the drawn core), the locked limits and the pending list |
 | `doc/` | the design review record and the notes on design failures |
