@@ -373,9 +373,9 @@ WIDE = 4.0     # Metal5 and TopMetal1 width of the output switch's LX and VOUT
 
 def pstage(p1, p2, units=10):
     """P1 (LX-MID) and P2 (MID-VOUT) as units of 6 and 4 fingers, interleaved P1 P2 P1 ... in
-    one n-well inside an ntap ring on VOUT. M2 and M3 bands across the fingers: LX low, MID in
-    the middle, VOUT high; P1's gates joined above, P2's below. LX and VOUT leave by Metal5
-    risers WIDE um wide at the right, MID, GP1 and GP2 by thin ones at the left."""
+    one n-well inside an ntap ring on VOUT. Bands across the fingers: LX low and VOUT high on
+    M2 to TopMetal1, MID between them on M2 and M3; P1's gates joined above, P2's below. LX
+    and VOUT leave on TopMetal1 WIDE um wide at the right, MID, GP1 and GP2 on Metal5 at the left."""
     cell = L.create_cell('psw_out')
     x, cols, tops, bots = 0.0, [], [], []
     for i in range(2 * units):
@@ -412,7 +412,7 @@ def pstage(p1, p2, units=10):
         box(cell, 'm1', cx - 0.105, y0 + 0.05, cx + 0.105, y1 - 0.05)
         array(cell, 'v1', cx, y0 + 0.15, cx, y1 - 0.15, 0.19, 0.22)
     xr = X + 2.5
-    right = {lx_net: xr + WIDE, vout: xr + 2 * WIDE + 2.0, mid: X}
+    right = {vout: xr + WIDE, lx_net: xr + 2 * WIDE + 2.0, mid: X}
     left = {lx_net: 0.0, vout: 0.0, mid: xg[mid] - 0.15}
     for net, (y0, y1) in band.items():
         for lay in ('m2', 'm3'):
@@ -429,14 +429,15 @@ def pstage(p1, p2, units=10):
     # risers to the cell's top
     ytop = wf + 3.0
     ports = {}
-    for net, xc in ((lx_net, xr + WIDE / 2), (vout, xr + 1.5 * WIDE + 2.0)):
+    # LX and VOUT bands stacked up to TopMetal1 along the whole row; VOUT rises first
+    for net, xc in ((vout, xr + WIDE / 2), (lx_net, xr + 1.5 * WIDE + 2.0)):
         y0, y1 = band[net]
-        for lay in ('m4', 'm5'):
-            box(cell, lay, xc - WIDE / 2, y0, xc + WIDE / 2, y1)
+        for lay in ('m4', 'm5', 'tm1'):
+            box(cell, lay, 0.0, y0, xc + WIDE / 2, y1)
         box(cell, 'tm1', xc - WIDE / 2, y0, xc + WIDE / 2, ytop)
         for lay in ('v3', 'v4'):
-            array(cell, lay, xc - WIDE / 2 + 0.1, y0 + 0.1, xc + WIDE / 2 - 0.1, y1 - 0.1, 0.19, 0.41)
-        array(cell, 'tv1', xc - WIDE / 2 + 0.45, y0 + 0.45, xc + WIDE / 2 - 0.45, y1 - 0.45, 0.42, 0.42)
+            array(cell, lay, 0.1, y0 + 0.1, xc + WIDE / 2 - 0.1, y1 - 0.1, 0.19, 0.41)
+        array(cell, 'tv1', 0.45, y0 + 0.45, xc + WIDE / 2 - 0.45, y1 - 0.45, 0.42, 0.42)
         ports[net] = (xc, WIDE)
     for net, yc in (('GP1', gp1_y), ('GP2', gp2_y), (mid, 5.0)):
         xc = xg[net]

@@ -23,7 +23,13 @@ L 0.2 um), P2 10 units of 40 um (4 fingers, L 0.3 um), interleaved P1 P2 P1
 halves, A B B A, with a dummy of the same half size at each end, its terminals
 on the rail. Every width in the schematics is drawn as written.
 
-The output switch's LX and VOUT run on M2 and M3 bands across the fingers and
-leave on TopMetal1 4 um wide; the other nets on 0.3 um M3 stubs, M4 tracks and
-M5 trunks. The extraction is capacitance only, so the on-resistance of this
-wiring is not in any sign-off figure.
+The output switch's LX and VOUT run on bands across the fingers, stacked from
+M2 to TopMetal1, and leave on TopMetal1 4 um wide; the other nets on 0.3 um M3
+stubs, M4 tracks and M5 trunks. The sign-off extraction is capacitance only,
+so the on-resistance of this wiring is in no signed-off figure. With psw
+extracted with resistance as well (a configuration of this layout with
+parasitics "rc" on psw, bench psw_leak), P1 and P2 in series measure
+20.54 ohm at tt against 18.26 ohm on the schematic (`signoff sim
+signoff/reuboost.toml psw_leak --corner tt`), budget 25 ohm; the draw at fast
+is 127 nA extracted (budget 150). The first band layout, LX and VOUT on M2 and
+M3 only, measured 23.04 ohm the same way.
