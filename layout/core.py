@@ -2,18 +2,26 @@
 # core.py -- layout of reuboost's core (psw, hdiv, iref, zcs) from the kit's PCells
 # ==============================================================================
 # $PYTHON_EXE layout/core.py [OUTDIR]  writes OUTDIR/{core,psw,hdiv,iref,zcs}.gds
+# (ZCS_SPICE=FILE draws zcs from another schematic of the same ports.)
 #
-# Each block reads its devices from ip/BLOCK.spice and draws them as rows of
-# PCells, one instance each (sizes and nets as written there; wire loads,
-# the kit's cparasitic, are not drawn). Every device gets M2 straps on its
-# source, drain and gate, and an M3 stub per strap up to the channel above its
-# row, where each net has one M4 track. Nets that leave a row or the block run
-# on M5 trunks at the block's right edge, labelled at its top. In the cell
-# core the blocks sit side by side and their ports meet on TopMetal1 tracks.
+# Each block takes its devices from ip/BLOCK.spice and places each as one PCell
+# of the kit (sg13_lv_nmos/pmos, rhigh, cap_cmim; ntap1/ptap1 for the wells and
+# the substrate), sizes and nets as written there; the kit's cparasitic wire
+# loads are not drawn. Devices stand in rows: NMOS on a ptap strip, PMOS of each
+# body in its own n-well inside an ntap ring, then resistors and capacitors.
+# Each device has M2 straps on its source, drain and gate and an M3 stub from
+# each strap up to the channel above its row, where each net has one M4 track.
+# A net that leaves its row, or the block, runs on an M5 trunk placed near the
+# middle of its stubs where Metal5 is free; a port's trunk reaches the block's
+# top edge and is labelled there. Cells are joined side by side with their
+# ports on TopMetal1 tracks above them (join): hdiv of its switches and its
+# capacitor array, psw of its drivers and its output switch, core of the four.
 #   psw   P1 and P2 as 10 units each, interleaved P1 P2 P1 ..., in one VOUT
-#         n-well inside an ntap ring, beside the driver rows
-#   hdiv  the 4 flying and 6 reservoir MIM capacitors in a 2 x 5 array
-#   zcs   input pair and its sinks split in halves, A B B A, dummies at both ends
+#         n-well inside an ntap ring; LX and VOUT on bands stacked to TopMetal1
+#   hdiv  kick capacitors beside the switches they lift; the 4 flying and 6
+#         reservoir capacitors in a 2 x 5 array
+#   zcs   input pair and its sinks split in halves, A B B A, a dummy at each end
+#   iref  beside zcs, whose bias IBZ it sources
 import os
 import re
 import sys

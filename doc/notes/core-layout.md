@@ -15,7 +15,9 @@ out (a copy of each file without them, same layout):
 | ip/core.spice | XCVH | 205 devices, 13 ports |
 
 ip/zcs.spice of this revision has none and matches as it is (104 devices, 11
-ports). The zcs of the comparator redesign (XWNB, XWEN, XWENB) needs the same.
+ports). The zcs of the comparator redesign needs the same (XWNB, XWEN, XWENB):
+drawn by this script from that schematic, it passes DRC and, without those
+three lines, matches with 157 devices and 11 ports (core: 258 devices).
 
 Sizes as drawn, merged in LVS: P1 is 10 units of 60 um (6 fingers of 10 um,
 L 0.2 um), P2 10 units of 40 um (4 fingers, L 0.3 um), interleaved P1 P2 P1
