@@ -7,7 +7,7 @@
 # Each block takes its devices from ip/BLOCK.spice and places each as one PCell
 # of the kit (sg13_lv_nmos/pmos, rhigh, cap_cmim; ntap1/ptap1 for the wells and
 # the substrate), sizes and nets as written there; the kit's cparasitic wire
-# loads are not drawn. Devices stand in rows: NMOS on a ptap strip, PMOS of each
+# loads are not drawn. Devices stand in rows: NMOS in a ptap ring, PMOS of each
 # body in its own n-well inside an ntap ring, then resistors and capacitors.
 # Each device has M2 straps on its source, drain and gate and an M3 stub from
 # each strap up to the channel above its row, where each net has one M4 track.
@@ -267,6 +267,9 @@ def block(name, rows, ports):
                 for xv in (0.0, xr):
                     strip(top, tapkind, xv, ybase - 1.2, 1.0, ytop - ybase + 1.5)
                     box(top, 'm1', xv + 0.08, ybase - 1.6, xv + 0.92, ytop + 0.7)
+                    if tapkind == 'ptap1':   # one implant across the gaps at the corners
+                        box(top, 'psd', xv - 0.03, ybase - 1.55, xv + 1.03, ybase - 1.15)
+                        box(top, 'psd', xv - 0.03, ytop + 0.25, xv + 1.03, ytop + 0.65)
                 ytop += 1.6
                 x = xr + 1.0
             if tapkind == 'ntap1':
@@ -351,7 +354,7 @@ def groups(devs):
 
 
 def layout_block(name, devs, ports, special=None, width=60.0):
-    """NMOS rows on a ptap strip, PMOS rows of each body in a well with an ntap ring, then rhigh and cap_cmim."""
+    """NMOS rows in a ptap ring, PMOS rows of each body in a well with an ntap ring, then rhigh and cap_cmim."""
     special, rows = special or {}, []
     order = {'n': 0, 'p': 1, 'rhigh': 2, 'cap_cmim': 3}
     for (kind, body), group in sorted(groups(devs).items(), key=lambda kv: (order[kv[0][0]], str(kv[0][1]))):
@@ -359,7 +362,7 @@ def layout_block(name, devs, ports, special=None, width=60.0):
         tapkind = {'n': 'ptap1', 'p': 'ntap1'}.get(kind)
         fixed = units.pop(0) if units and isinstance(units[0], list) else []   # a matched group: a row alone
         for r in ([fixed] if fixed else []) + rows_of(units, width.get(kind, 60.0) if isinstance(width, dict) else width):
-            rows.append((r, body, tapkind, kind == 'p'))
+            rows.append((r, body, tapkind, tapkind is not None))
     return block(name, rows, ports)
 
 

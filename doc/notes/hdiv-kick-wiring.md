@@ -19,5 +19,5 @@ only by top, bot, VH and VSS. Every trunk stands near the middle of its net's
 stubs rather than at the block's edge, and the switch rows are 100 um wide,
 one row a kind: the logic nets carry 10 to 29 fF each.
 Extracted now: 5.76 / 8.62 / 5.09 % at tt / slow / fast (limit 10 %), and the
-divider draws 0.275 uW at tt from VDD (budget 0.3; 0.097 uW on the schematic,
+divider draws 0.280 uW at tt from VDD (budget 0.3; 0.097 uW on the schematic,
 `signoff sim signoff/reuboost.toml hdiv_vh --corner tt`).
