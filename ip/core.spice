@@ -1,5 +1,5 @@
 * ============================================================================
-* core.spice -- drawn core: output switch, midpoint divider, zcs
+* core.spice -- drawn core: output switch, midpoint divider, zcs, iref (layout/core.py)
 * ============================================================================
 
 .subckt core LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP MEN IBM IBL
@@ -7,5 +7,4 @@ XPSW  LX VOUT VH VDD VSS PON NG DAMP              psw
 XHDIV VDD VH VSS CLK                              hdiv
 XZCS  LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP IBZ zcs
 XIREF MEN VDD VSS IBZ IBM IBL                     iref
-XCVH  VH VSS cparasitic c=40f
 .ends core

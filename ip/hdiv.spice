@@ -76,9 +76,6 @@ xcr4  VH   VSS  cap_cmim w=75u l=75u
 xcr5  VH   VSS  cap_cmim w=75u l=75u
 xcr6  VH   VSS  cap_cmim w=75u l=75u
 
-* wire and plate loads, estimated
-xwbot  bot  VSS  cparasitic c=250f
-xwtop  top  VSS  cparasitic c=60f
-xwvh   VH   VSS  cparasitic c=100f
+* wire loads: none here; they come from the drawn core's extraction
 
 .ends hdiv

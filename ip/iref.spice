@@ -56,9 +56,6 @@ xome    oms    MEN    VSS   VSS  sg13_lv_nmos w=1u    l=0.5u
 xolv    IBL    pa     vddi  VDD  sg13_lv_pmos w=0.9u  l=4u
 xolp    IBL    pg     vddi  VDD  sg13_lv_pmos w=1.7u  l=4u
 
-* wire loads, estimated
-xwx     x      VSS    cparasitic c=10f
-xwpa    pa     VSS    cparasitic c=10f
-xwsp    sp     VSS    cparasitic c=10f
+* wire loads: none here; they come from the drawn core's extraction
 
 .ends iref

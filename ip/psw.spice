@@ -48,8 +48,5 @@ XCLI  CLAMPB CLAMP VDD VSS psw_inv
 XMCN  MID CLAMP  VH VSS sg13_lv_nmos w=2u l=0.13u
 XMCP  MID CLAMPB VH VDD sg13_lv_pmos w=4u l=0.13u
 
-* wire loads
-XCMID MID VSS cparasitic c=80f
-XCGP1 GP1 VSS cparasitic c=60f
-XCGP2 GP2 VSS cparasitic c=60f
+* wire loads: none here; they come from the drawn core's extraction
 .ends psw
