@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out signoff/dev-%,$(wildcard signoff/*.toml))
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(CONFIGS))
 
 .PHONY: all harvest test pytest signoff pending clean
 

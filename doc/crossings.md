@@ -1,0 +1,30 @@
+# reuboost corner crossings
+
+The specification (section 9, crossings before closing corners) asks for
+each block's shortest bench to be run once, outside CI, at the crossings
+that its ranges allow. The three corners below are added to the whole
+circuit's configuration in `signoff/crossings.toml`, and each run is
+`signoff sim signoff/crossings.toml BENCH --corner NAME` on the schematic.
+The slow corner of the sign-off (ss, wcs passives, 0.8 V, -40 C) is the
+slow-and-cold crossing, and its figures are those of the CI run.
+
+| corner | MOS | resistors and capacitors | VDD | temperature |
+|---|---|---|---|---|
+| fast_hot_low | ff | bcs | 0.8 V | 85 C |
+| ss_bcs | ss | bcs | 0.8 V | -40 C |
+| ff_wcs | ff | wcs | 1.3 V | 85 C |
+
+The table gives each block's figures at each crossing. A row limited to one
+corner by the configuration (psw_ron at tt) is printed for information.
+
+| block | bench | crossing | figure | state |
+|---|---|---|---|---|
+| iref | iref_start | fast_hot_low | start 2.8 us, IBZ 97 nA, IBM 26 nA, VLOW 21.4 mV, off 1.7 nA | met (start at most 20 us) |
+| iref | iref_start | ss_bcs | start 3.2 us, IBZ 178 nA, IBM 40 nA, VLOW 25.6 mV, off 0.04 nA | met |
+| iref | iref_start | ff_wcs | start 5.7 us, IBZ 54 nA, IBM 20 nA, VLOW 23.1 mV, off 2.0 nA | met |
+| psw | psw_leak | fast_hot_low | 126 nA off draw, 26.0 ohm | met (at most 150 nA); 26.0 ohm is a 0.8 V figure, as at slow, the row is set at tt |
+| psw | psw_leak | ss_bcs | 0.05 nA, 29.9 ohm | met; on-resistance as at slow |
+| psw | psw_leak | ff_wcs | 128 nA, 15.3 ohm | met |
+| hdiv | hdiv_vh | fast_hot_low | 8.56 % under load, 0.03 % idle | met (10 % and 3 %) |
+| hdiv | hdiv_vh | ss_bcs | 9.42 % under load, 0.03 % idle | met, 0.6 points from the limit |
+| hdiv | hdiv_vh | ff_wcs | 3.97 % under load, 0.03 % idle | met |
