@@ -28,3 +28,6 @@ corner by the configuration (psw_ron at tt) is printed for information.
 | hdiv | hdiv_vh | fast_hot_low | 8.56 % under load, 0.03 % idle | met (10 % and 3 %) |
 | hdiv | hdiv_vh | ss_bcs | 9.42 % under load, 0.03 % idle | met, 0.6 points from the limit |
 | hdiv | hdiv_vh | ff_wcs | 3.97 % under load, 0.03 % idle | met |
+| seq cells | seq_tran | fast_hot_low | no wrong output, 0.327 uA idle | met |
+| seq cells | seq_tran | ss_bcs | no wrong output, 0.037 uA idle | met |
+| seq cells | seq_tran | ff_wcs | no wrong output, 0.523 uA idle | function met; idle over the 0.45 uA budget as at fast (0.521 uA), listed under sequencer_idle in `signoff/pending` |
