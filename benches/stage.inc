@@ -3,10 +3,16 @@
 * ============================================================================
 .include $ROOT/ip/core.spice
 
-* generator, input capacitor preset at Voc/2, inductor with its ESR
+* The bias of zcs (iref's IBZ into about 2 pF of sink gates) settles within
+* about 10 us of MEN rising, which in the IP happens at the start of the
+* 128 us pause. Here MEN is high from the start and FIRE rises at tfire, a
+* CLK fall; Cin is preset so that it has charged to Voc/2 by then.
+.param tfire=12u
+
+* generator, input capacitor, inductor with its ESR
 Vsrc  src   0    {voc}
 Rth   src   vin  100
-Cin   vin   0    220n ic={voc/2}
+Cin   vin   0    220n ic={voc*(1-0.5*exp(tfire/22u))}
 Cvb   vin   0    1p
 L1    vin   lxl  20u  ic=0
 Resr  lxl   lx   2.09
@@ -21,7 +27,7 @@ Vclk  clks  0    pulse(0 {vdd} 1u 2n 2n 998n 2u)
 Rclk  clks  clk  1k
 Vrst  rsts  0    pwl(0 0 0.3u 0 0.302u {vdd})
 Rrst  rsts  rst_n 1k
-Vfir  fires 0    {vdd}
+Vfir  fires 0    pwl(0 0 {tfire} 0 {tfire+2n} {vdd})
 Rfir  fires fire 1k
 Vmen  mens  0    {vdd}
 Rmen  mens  men  1k

@@ -1,14 +1,15 @@
 * zcs_delay.sp -- zero-crossing delay, arming and N-P overlap from N on
 * ---------------------------------------------------------------------------
-* The run starts in the CLK-high half with FIRE high, so it begins with N on,
-* LX near 0 and the comparator off. 20 fired periods.
+* FIRE rises at a CLK fall once the bias has settled (benches/stage.inc), so
+* the first fired period begins with N on, LX near 0 and the comparator off.
+* 21 fired periods.
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/stage.inc
 
 .control
 set num_threads=1
 save i(l1) v(xlsw.gn) v(xcore.xpsw.gp2) v(pon) v(lx) v(vout) v(vdd) v(xcore.vh)
-tran 1n 43u 0 50n uic
+tran 1n 55u 0 50n uic
 let il = i(l1)
 let ngate = v(xlsw.gn)
 let p2g = v(xcore.xpsw.gp2)

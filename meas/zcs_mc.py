@@ -5,9 +5,12 @@
 """Zero-current switching check of a zcs_mc run.
 
 Forward charge counts only the transfer phase of each cycle, from the N
-turn-off to the next fall of il through zero, because the on-time charge flows
-to ground through N and would hide a late P opening.  Reverse charge is every
-negative il over the record.
+turn-off to the output switch's opening (P2's gate rising through vdd/2) or
+il's fall through zero, whichever comes first, because the on-time charge
+flows to ground through N and would hide a late P opening.  A current that
+decays to zero through the damper without crossing is a good cycle: its
+transfer ends at the opening.  Reverse charge is every negative il over the
+record.
 """
 
 import argparse
@@ -22,13 +25,13 @@ from meas import (MeasureError, clip, crossings, integral, integral_between,
                   value_at)
 from meas.rawfile import read_transient
 
-VECTORS       = ("il", "ngate", "vdd", "vout", "iout", "idd")
+VECTORS       = ("il", "ngate", "p2g", "vdd", "vout", "iout", "idd")
 REVERSE_LIMIT = 0.05            # of forward charge
 
 
 def measure(vectors, start=None):
     time = vectors["time"]
-    names = ("il", "ngate", "vdd", "iout", "idd")
+    names = ("il", "ngate", "p2g", "vdd", "iout", "idd")
     if start is not None:
         time, cut = clip(time, [vectors[name] for name in names], start, time[-1])
         vectors = dict(zip(names, cut))
@@ -43,6 +46,7 @@ def measure(vectors, start=None):
         raise MeasureError("no N turn-off (ngate falling through vdd/2)")
     turn_ons = crossings(time, vectors["ngate"], level, "rise")
     zeros = crossings(time, il, 0.0, "fall")
+    openings = crossings(time, vectors["p2g"], level, "rise")
 
     forward = 0.0
     for turn_off in turn_offs:
@@ -50,12 +54,14 @@ def measure(vectors, start=None):
         if current <= 0:
             raise MeasureError("il is %.6g mA at the N turn-off at %.6g us, not positive; "
                                "is the sign of il reversed?" % (current * 1e3, turn_off * 1e6))
-        following = zeros[zeros > turn_off]
         next_on = turn_ons[turn_ons > turn_off]
-        if len(following) == 0 or (len(next_on) and following[0] > next_on[0]):
-            raise MeasureError("il does not fall through zero between the N turn-off at %.6g us and the next "
-                               "N turn-on or the end of the record" % (turn_off * 1e6))
-        forward += integral_between(time, il, turn_off, following[0])
+        limit = next_on[0] if len(next_on) else time[-1]
+        ends = [edge for edge in (zeros[zeros > turn_off], openings[openings > turn_off])
+                if len(edge) and edge[0] <= limit]
+        if not ends:
+            raise MeasureError("neither does il fall through zero nor does P2 open between the N turn-off at "
+                               "%.6g us and the next N turn-on or the end of the record" % (turn_off * 1e6))
+        forward += integral_between(time, il, turn_off, min(edge[0] for edge in ends))
 
     reverse = positive_integral(time, -il)
     net = integral(time, vectors["iout"] - vectors["idd"])

@@ -13,12 +13,16 @@ EDGE   = 5e-9
 VDD    = 1.1
 
 
-def cycles(count=20, peak=5e-3, on=1e-6, transfer=100e-9, late=0.0, back=10e-9, idd=1e-6, il_sign=1.0):
+def cycles(count=20, peak=5e-3, on=1e-6, transfer=100e-9, late=0.0, back=10e-9, idd=1e-6, il_sign=1.0,
+           early=0.0, decay=20e-9):
     """N on for `on`, il ramps to `peak`, falls to zero in `transfer`, then
-    runs on negative for `late` until P opens and returns to zero in `back`."""
+    runs on negative for `late` until P opens and returns to zero in `back`.
+    With `early` > 0, P opens that long before the zero crossing and il
+    decays from there to zero without crossing it, as through the damper."""
     gate_t, gate_v = [0.0], [0.0]
     il_t, il_v = [0.0], [0.0]
     iout_t, iout_v = [0.0], [0.0]
+    p2_t, p2_v = [0.0], [VDD]
     slope = peak / transfer
     for index in range(count):
         start = index * PERIOD + 50e-9
@@ -27,7 +31,17 @@ def cycles(count=20, peak=5e-3, on=1e-6, transfer=100e-9, late=0.0, back=10e-9, 
         gate_v += [0.0, VDD, VDD, 0.0]
 
         zero = turn_off + transfer
-        opening = zero + late
+        opening = zero + late - early
+        p2_t += [turn_off + EDGE, turn_off + 2 * EDGE, opening - EDGE / 4, opening + EDGE / 4]
+        p2_v += [VDD, 0.0, 0.0, VDD]
+        if early > 0:
+            left = slope * early
+            tail = opening + decay * np.arange(1, 9)
+            il_t += [start + EDGE / 2, turn_off, opening] + list(tail)
+            il_v += [0.0, peak, left] + list(left * np.exp(-np.arange(1, 9)) * (np.arange(1, 9) < 8))
+            iout_t += [turn_off - 1e-12, turn_off, opening, opening + 1e-12]
+            iout_v += [0.0, peak, left, 0.0]
+            continue
         il_t += [start + EDGE / 2, turn_off, zero]
         il_v += [0.0, peak, 0.0]
         iout_t += [turn_off - 1e-12, turn_off, zero]
@@ -41,8 +55,11 @@ def cycles(count=20, peak=5e-3, on=1e-6, transfer=100e-9, late=0.0, back=10e-9, 
     for knot_times, knot_values in ((gate_t, gate_v), (il_t, il_v), (iout_t, iout_v)):
         knot_times.append(stop)
         knot_values.append(0.0)
+    p2_t.append(stop)
+    p2_v.append(VDD)
     vectors = sample({
         "v(ngate)": (gate_t, gate_v),
+        "v(p2g)":   (p2_t, p2_v),
         "i(il)":    (il_t, il_sign * np.array(il_v)),
         "v(vdd)":   ([0, stop], [VDD, VDD]),
         "v(vout)":  ([0, stop], [VDD, VDD]),
@@ -127,6 +144,27 @@ def test_from_time_drops_earlier_cycles():
     assert result["fwd_nc"] == pytest.approx(15 * 0.5 * 5e-3 * 100e-9 * 1e9, rel=1e-9)
 
 
+def test_decaying_current_is_a_good_cycle():
+    # design review F4: P opens 10 ns early and il decays to zero through the
+    # damper without crossing it; the transfer ends at the opening
+    transfer, early = 100e-9, 10e-9
+    result = figures(cycles(transfer=transfer, early=early))
+    slope = 5e-3 / transfer
+    left = slope * early
+    forward = 0.5 * (5e-3 + left) * (transfer - early)
+    assert result["cycles"] == 20
+    assert result["fwd_nc"] == pytest.approx(20 * forward * 1e9, rel=1e-9)
+    assert result["rev_nc"] == 0
+    assert result["zcs_ok"] == 1
+
+
+def test_late_opening_ends_the_transfer_at_the_zero_crossing():
+    # whichever comes first: il crosses zero 30 ns before P opens
+    result = figures(cycles(transfer=100e-9, late=30e-9))
+    assert result["fwd_nc"] == pytest.approx(20 * 0.5 * 5e-3 * 100e-9 * 1e9, rel=1e-9)
+    assert result["rev_nc"] > 0
+
+
 def test_cli(tmp_path, run_tool):
     write_raw(tmp_path / "zcs_mc.raw", reverse_cycles(0.10))
     result = run_tool("zcs_mc.py", "--raw", "zcs_mc.raw")
@@ -172,10 +210,21 @@ def test_no_turn_off_fails():
 
 
 def test_il_that_never_returns_to_zero_fails():
+    # P2 stays closed and il never falls through zero: no transfer end
     vectors = bare(cycles())
     vectors["il"] = np.maximum(vectors["il"], 1e-4)
-    with pytest.raises(MeasureError, match="does not fall through zero"):
+    vectors["p2g"] = np.zeros_like(vectors["p2g"])
+    with pytest.raises(MeasureError, match="neither does il fall through zero nor does P2 open"):
         measure(vectors)
+
+
+def test_p2_gate_is_required(tmp_path, run_tool):
+    vectors = cycles()
+    del vectors["v(p2g)"]
+    write_raw(tmp_path / "zcs_mc.raw", vectors)
+    result = run_tool("zcs_mc.py", "--raw", "zcs_mc.raw")
+    assert result.returncode != 0
+    assert "no vector 'p2g'" in result.stderr
 
 
 def test_missing_vector_fails(tmp_path, run_tool):

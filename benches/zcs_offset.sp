@@ -1,0 +1,58 @@
+* ============================================================================
+* zcs_offset.sp -- trip point of the zero-current comparator
+* ============================================================================
+* zcs with its bias from iref, LX ramped slowly down through VOUT after the
+* output switch latch is set. The trip point is LX - VOUT when PON falls.
+* MEN rises at 0; NG pulses at 12 us with NOFF high, which sets PON and
+* enables the comparator with LX 15 mV above VOUT; from 14 us LX falls at
+* 1 mV/us, so the comparator's lag of a few ns moves the trip by 0.01 mV.
+* The trip point holds the designed early-trip offset (about 5 mV at slow,
+* 4 mV at tt, 2 mV at fast); its spread over samples is the random offset.
+
+.option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16
+
+* supplies and the power stage's side of LX: 10 ohm, about R(P1+P2)
+vout   vout   0      {vdd}
+vdd    vdd    0      {vdd}
+vlx    lxs    0      pwl(0 {vdd+15m} 14u {vdd+15m} 39u {vdd-10m})
+rlx    lxs    lx     10
+
+* controls through 1 kohm, 2 ns edges
+vmen   mens   0      pwl(0 0 0.1u 0 0.102u {vdd})
+rmen   mens   men    1k
+vrst   rsts   0      pwl(0 0 0.3u 0 0.302u {vdd})
+rrst   rsts   rst_n  1k
+vng    ngs    0      pwl(0 0 12u 0 12.002u {vdd} 12.5u {vdd} 12.502u 0)
+rng    ngs    ng     1k
+vnoff  noffs  0      {vdd}
+rnoff  noffs  noff   1k
+vclk   clks   0      0
+rclk   clks   clk    1k
+
+* device: zcs biased by iref, as in the core
+xiref  men    vdd    0      ibz    ibm    ibl    iref
+vibm   ibm    0      0
+vibl   ibl    0      0
+xdut   lx vout vdd 0 ng noff clk rst_n pon damp ibz zcs
+
+* loads: the output switch's phase buffer and the damper gate
+xcpon  pon    0      cparasitic c=10f
+xcdmp  damp   0      cparasitic c=6f
+
+.save v(pon) v(lx) v(vout) v(vdd)
+
+.control
+set num_threads=1
+tran 10n 40u
+let half = v(vdd)[0]/2
+meas tran tset  when v(pon)=$&half rise=1
+meas tran ttrip when v(pon)=$&half fall=1
+meas tran vtrip find v(lx) at=ttrip
+meas tran vref  find v(vout) at=ttrip
+let vos_mv = (vtrip - vref)*1e3
+let set_us = tset*1e6
+echo "vos_mv = $&vos_mv"
+echo "set_us = $&set_us"
+.endc
+
+.end

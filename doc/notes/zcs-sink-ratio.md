@@ -25,3 +25,7 @@ About half of the reverse charge is the ring-down of the LX capacitance after
 the switch opens (about 4 pF from VOUT to below VIN), the rest is the 14 ns
 delay at slow, where the comparator's rhigh bias has a fraction of its tt
 current.
+
+With the bias from iref the early trip is made by rhigh in the B input
+instead of a sink ratio, so that its voltage falls from slow to fast with the
+sheet resistance (doc/notes/zcs-comparator-lag.md).
