@@ -42,3 +42,9 @@ XCVO  vout 0 cparasitic c=150f
 * fine steps after each CLK fall
 .include $ROOT/benches/steps.inc
 .option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16
+* The stacked off devices in zcs leave nodes held by pA only, where ngspice
+* stops on a timestep too small at 1 uV and 10 pA: 1 Tohm from every node,
+* 10 uV and 100 pA. No bench of this board reads a current below 0.1 uA.
+* Gear in every attempt of benches/run_deck.py: with trapezoidal steps one
+* 1 ns step once flipped the PON latch at fast, Voc 0.06 V, as a false trip.
+.option rshunt=1e12 vntol=1e-5 abstol=1e-10 method=gear

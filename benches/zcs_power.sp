@@ -55,6 +55,10 @@ XCVO  vout 0 cparasitic c=150f
 .ic v(xcore.vh)={vdd/2}
 .include $ROOT/benches/steps.inc
 .option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16
+* The stacked off devices in zcs leave nodes held by pA only, where ngspice
+* stops on a timestep too small at a 1 uV node tolerance: 1 Tohm from every
+* node and 10 uV
+.option rshunt=1e12 vntol=1e-5
 
 .control
 set num_threads=1

@@ -43,7 +43,9 @@ XSNN  NOFFB GN VSS VSS sg13_lv_nmos w=1u    l=0.13u
 XNOF1 NOFFB NOFF1 VDD VSS lsw_inv
 XNOF2 NOFF1 NOFF  VDD VSS lsw_inv
 
-* damper LX to VIN: R near sqrt(L/C_LX)/2 for about 4 pF on LX
+* damper LX to VIN: R near sqrt(L/C_LX)/2 for about 4 pF on LX. Kept this
+* weak: at 0.7 kohm the current left at the opening decays over L/R and the
+* reverse charge rose by half (doc/notes/zcs-damper-strength.md)
 XMDMP LX DAMP DR VSS sg13_lv_nmos w=4u l=0.13u
 XRDMP DR VIN VSS rhigh w=1u l=1u b=0
 .ends lsw
