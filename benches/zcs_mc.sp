@@ -7,7 +7,7 @@
 
 .control
 set num_threads=1
-save i(l1) v(xlsw.gn) v(xcore.xpsw.gp2) i(vout) i(vdd) v(vout) v(vdd)
+save i(l1) v(xlsw.gn) v(xcore.xpsw.gp2) i(vout) i(vdd) v(vout) v(vdd) v(lx)
 tran 1n 61u 0 50n uic
 let il = i(l1)
 let ngate = v(xlsw.gn)
@@ -16,6 +16,7 @@ let iout = i(vout)
 let idd = -i(vdd)
 let vout = v(vout)
 let vdd = v(vdd)
-write zcs_mc.raw il ngate p2g vdd vout iout idd
+let lx = v(lx)
+write zcs_mc.raw il ngate p2g vdd vout iout idd lx
 .endc
 .end

@@ -5,12 +5,16 @@
 * output switch latch is set. The trip point is LX - VOUT when PON falls.
 * MEN rises at 0; NG is high from 12 to 12.5 us with NOFF high, so PON sets
 * and the comparator wakes as NG falls. LX is held at 0 until then and rises
-* to 15 mV above VOUT in 2 ns, as the power stage lifts it; from 14 us it
+* to 30 mV above VOUT in 2 ns, as the power stage lifts it; from 14 us it
 * falls at 1 mV/us, so the comparator's lag of a few ns moves the trip by
-* 0.01 mV. The trip point holds the designed early-trip offset (about 13 mV
-* at slow, 9 mV at tt, 6 mV at fast); its spread over samples is the random
-* offset. Steps are at most 2 ns: the trip at 1 mV/us moves X3 slowly and
-* then flips the PON latch, which ngspice could not resolve from 10 ns steps.
+* 0.01 mV. The trip point holds the designed early-trip offset (about 12 mV
+* at slow, 8.5 mV at tt, 5.5 mV at fast); its spread over samples is the
+* random offset. LX starts well above every sample's trip point: a sample
+* that never sees LX above it is tripped by the timeout before the ramp
+* starts, and its trip is then not measured (ttrip from 14 us fails) rather
+* than read as the starting level. Steps are at most 2 ns: the trip at
+* 1 mV/us moves X3 slowly and then flips the PON latch, which ngspice could
+* not resolve from 10 ns steps.
 
 .option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16
 * The stacked off devices in zcs leave nodes held by pA only, where ngspice
@@ -21,7 +25,7 @@
 * supplies and the power stage's side of LX: 10 ohm, about R(P1+P2)
 vout   vout   0      {vdd}
 vdd    vdd    0      {vdd}
-vlx    lxs    0      pwl(0 0 12.501u 0 12.503u {vdd+15m} 14u {vdd+15m} 39u {vdd-10m})
+vlx    lxs    0      pwl(0 0 12.501u 0 12.503u {vdd+30m} 14u {vdd+30m} 54u {vdd-10m})
 rlx    lxs    lx     10
 
 * controls through 1 kohm, 2 ns edges
@@ -50,10 +54,10 @@ xcdmp  damp   0      cparasitic c=6f
 
 .control
 set num_threads=1
-tran 10n 40u 0 2n
+tran 10n 55u 0 2n
 let half = v(vdd)[0]/2
 meas tran tset  when v(pon)=$&half rise=1
-meas tran ttrip when v(pon)=$&half fall=1
+meas tran ttrip when v(pon)=$&half fall=1 from=14u
 meas tran vtrip find v(lx) at=ttrip
 meas tran vref  find v(vout) at=ttrip
 let vos_mv = (vtrip - vref)*1e3

@@ -141,12 +141,13 @@ XWDE  DE    VSS   cparasitic c=1f
 * VOUT less their VSG, the input stage's balance point
 XMA   G     G     VOUT  VOUT sg13_lv_pmos w=20u  l=1u  ng=2
 XMB   OUTA  G     LXS   VOUT sg13_lv_pmos w=20u  l=1u  ng=2
-XRE   LX    LXS   VSS   rhigh w=4u  l=3.6u b=0              ; early trip, see below
-* XRE: 1.86 / 1.29 / 0.85 kohm at slow / tt / fast carries B's 7 uA, so the
-* comparator trips while LX is still 13 / 9 / 6 mV above VOUT. rhigh's sheet
-* and tempco make the lead largest at slow, where the logic and the output
-* switch's driver are slowest. Sized for R(P1+P2) of 36 ohm at slow
-* (doc/notes/zcs-comparator-lag.md, zcs-early-trip.md).
+XRE   LX    LXS   VSS   rhigh w=4u  l=3.4u b=0              ; early trip, see below
+* XRE: 1.76 / 1.22 / 0.80 kohm at slow / tt / fast carries B's 7 uA, so the
+* comparator trips while LX is still about 12 / 8.5 / 5.5 mV above VOUT.
+* rhigh's sheet and tempco make the lead largest at slow, where the logic
+* and the output switch's driver are slowest. Sized for R(P1+P2) of 36 ohm
+* at slow, and short enough that nothing opens ahead of the zero crossing
+* at tt (doc/notes/zcs-comparator-lag.md, zcs-early-trip.md).
 
 * 7 uA sinks, 64 um2 each for 0.4 mV of offset (sigma) through gm(n)/gm(p);
 * W/L 1 leaves them saturated at G = 0.3 V (slow, 0.8 V). Drain-gated by a

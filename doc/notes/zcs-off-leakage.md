@@ -35,8 +35,10 @@ window of the zcs_power board (scratch, fast, schematic) split it up:
 | 7 | latch and EN keepers strengthened, OUTA tie gated off while idle, wire loads | 20.0 nA |
 | 8 | set-path PMOS 0.3 um long | 18.3 nA |
 
-**Now.** 18.3 nA at fast (13.0 nA VDD, 6.2 nA VOUT, 0.9 nA out of LX), limit
-20 nA, 2.3 / 2.8 / 3.3 pJ a pulse at slow / tt / fast. The price is speed
+**Now.** 18.5 nA at fast, limit 20 nA, and 2.29 / 2.85 / 3.35 pJ a pulse at
+slow / tt / fast (signoff sim zcs_power, schematic); a scratch run of the same
+board split the off current into 13.0 nA from VDD, 6.2 nA from VOUT and
+0.9 nA out of LX. The price is speed
 on the set path: PON rises 5.3 ns after the N turn-off at slow (3.3 ns in
 the first cut), so LX rides on P1's well diode for 2 ns longer. The damper's
 gate current (about 0.5 nA for 4 um) is drawn through zcs's DAMP driver and

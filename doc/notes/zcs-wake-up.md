@@ -27,7 +27,9 @@ NMOS ties OUTA to G and a PMOS holds X2 at VOUT, and X3 is held low. The
 drains' charge then comes from G's diode, and on release OUTA starts at the
 input stage's balance point and X2 and X3 on the below side, so a wake-up
 cannot read as LX above VOUT. Arming at fast, Voc 0.06 V now comes 12 ns
-after the N turn-off in every period, 12 ns ahead of the timeout.
+after the N turn-off in every period, 12 ns ahead of the timeout. zcs_delay
+gives no unarmed trip at any corner at Voc 0.06, 0.1 and 0.2 V (signoff sim,
+schematic, 21 fired periods each).
 
 The tie is an NMOS, off while idle. A PMOS with its gate at VDD (tried
 first) conducts once B lifts OUTA above VOUT during the slow corner's
