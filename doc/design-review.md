@@ -25,7 +25,7 @@ exist yet). Rows marked pending or unmet stand in `signoff/pending`.
 | S3 | the MPPT comparator's random offset has no limit or mismatch run | high | input pair of 20 um2 and mirror of 60 um2 per device | `mppt_offset` with 30 fixed-seed samples at the 50 mV input level (row `mppt_sigma`, sigma at most 1 mV) | unmet: 1.05 mV |
 | F1 (zcs) | zcs's own off devices leak the idle budget at fast | high | every device of zcs that is off in idle is stacked or narrow, its PMOS 0.3 to 0.5 um long, its NMOS 0.13 um (this kit's NMOS leak more when longer); CLK reaches the PON latch only while PON is set (`doc/notes/zcs-off-leakage.md`) | `zcs_power` at fast (row `zcs_off`, 20 nA) | met: 18.5 nA at fast (`signoff sim zcs_power`) |
 | F2 (zcs) | the comparator's resistor bias falls to a third at slow | high | zcs biased from iref's IBZ into a long diode, its sinks gated at their drains; loaded gain stages referenced to replicas of the input diode (`doc/notes/zcs-comparator-lag.md`) | `zcs_delay` at slow; `zcs_power` (row `zcs_energy`) | met: zero crossing to P2 off 5.7 / 6.5 ns at slow, Voc 0.2 / 0.1 V (`signoff sim zcs_delay`); 2.29 / 2.85 / 3.35 pJ a pulse at slow / tt / fast (`signoff sim zcs_power`) |
-| F3 | zcs opens late at slow, and the late mean fails the mismatch row | high | early trip by rhigh in the comparator's B input, 4/3.4 um, about 12 / 8.5 / 5.5 mV at slow / tt / fast; comparator held at its balance point until LX has risen (`doc/notes/zcs-wake-up.md`); 1 ns steps through the transfer in the zcs benches (`doc/notes/zcs-false-latch-flip.md`) | `zcs_delay` at every corner, Voc 0.06 to 0.2 V (rows `zcs_delay_slow`, `zcs_unarmed`); `zcs_offset` (row `zcs_sigma`); `zcs_mc` (row `zcs_mismatch`) | met: zero crossing to P2 off 5.7 / 6.5 ns at slow, Voc 0.2 / 0.1 V, and nothing opens ahead of it at tt (0.02 ns at the earliest) or fast (4.6 ns) (`signoff sim zcs_delay`); sigma of the trip point 0.73 mV at slow (`signoff sim zcs_offset`, 30 samples); 30 of 30 mismatch samples good, reverse share 3.68 to 4.50 % (`signoff sim zcs_mc`, slow) |
+| F3 | zcs opens late at slow, and the late mean fails the mismatch row | high | early trip by rhigh in the comparator's B input, 4/3.4 um, about 12 / 8.5 / 5.5 mV at slow / tt / fast; comparator held at its balance point until LX has risen (`doc/notes/zcs-wake-up.md`); 1 ns steps through the transfer in the zcs benches (`doc/notes/zcs-false-latch-flip.md`) | `zcs_delay` at every corner, Voc 0.06 to 0.2 V (rows `zcs_delay_slow`, `zcs_unarmed`); `zcs_offset` (row `zcs_sigma`); `zcs_mc` (row `zcs_mismatch`) | met: zero crossing to P2 off 5.7 / 6.5 ns at slow, Voc 0.2 / 0.1 V, and nothing opens ahead of it at tt (0.02 ns at the earliest) or fast (4.6 ns) (`signoff sim zcs_delay`); sigma of the trip point 0.75 / 0.73 / 0.83 mV at tt / slow / fast (`signoff sim zcs_offset`, 30 samples at each); 30 of 30 mismatch samples good, reverse share 3.68 to 4.50 % (`signoff sim zcs_mc`, slow) |
 | F4 | the ring-down after a late opening; a measurement that refused a damped cycle | medium | `meas/zcs_mc.py` ends the forward charge at the opening or the zero crossing, whichever is first, so a current that decays without crossing is a good cycle; the damper kept at 4/0.13 um and rhigh 1/1 um after three strengths at slow and fast (`doc/notes/zcs-damper-strength.md`) | `tests/test_zcs_mc.py` (a decaying current gives `zcs_ok = 1`); `zcs_mc` at slow and fast | met: the kept damper gives the least reverse charge at both corners, 3.96 % at slow and 9.74 % at fast without mismatch |
 | F6 | the sequencer's own current is in no figure, and its 66 cells leak 0.59 to 0.82 uA at fast | high | 38 cells: a counter of six twisted-ring pairs, decoded DIV_EN and GUARD, SAMPLE's flop clocked once per 64 periods, MEN as the guard's register, FIRE's clock gated by MEN (`doc/notes/seq-fewest-cells.md`); the cells' charge per period of each kind, from their own run at the same corner, added to every whole-circuit figure (`doc/notes/seq-energy-run.md`) | `seq_tran` at every corner (rows `sequencer_cells`, `sequencer_idle`); `harvest`, `idle`, `low_voc` print `plogic_uw` or `ilogic_ua` | function met at every corner; budget unmet: 0.521 uA at fast (0.45 allowed), 0.061 uA at tt |
 | F7 | CI would not land on a 2-core machine | high | the cells' own run in each whole-circuit bench is two copies started in period 59, 41 to 51 s at each corner; the whole-circuit decks' own run times are not changed here | `.ci/run` wall times | pending: about 20 core-minutes of cell runs in a whole CI (22 whole-circuit runs and 3 `seq_tran`) |
