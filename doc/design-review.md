@@ -23,6 +23,8 @@ exist yet). Rows marked pending or unmet stand in `signoff/pending`.
 | S1 | a pulse too small to arm the comparator leaves the output switch on until CLK rises | high | the timeout trip: an unarmed PON is reset 20 to 80 ns after it rose, and the damper then turns on | `zcs_delay` at Voc 0.06 V (row `zcs_unarmed`); `low_voc` at 60 and 90 mV (row `low_voc_net`) | no unarmed trip at 60 mV; net power unmet at fast, 60 mV, where the guard skips the run |
 | S2 | the mismatch bench counts on-time charge as forward charge | high | forward charge is integrated only from each N turn-off to the next zero crossing; reverse charge over the whole record; the 5 % limit unchanged | `tests/test_zcs_mc.py` (the late-opening case gives `zcs_ok = 0`) | met |
 | S3 | the MPPT comparator's random offset has no limit or mismatch run | high | input pair of 20 um2 and mirror of 60 um2 per device | `mppt_offset` with 30 fixed-seed samples at the 50 mV input level (row `mppt_sigma`, sigma at most 1 mV) | unmet: 1.05 mV |
+| F1 | the output switch's P2, body on its source, leaks the idle budget into MID at fast | high | P2 400/0.3 um, P1 600/0.2 um, lengths from an operating-point bench of the off switch at fast; every PMOS off in idle 0.2 to 0.3 um long, NMOS off in idle at 0.13 um, where this kit's NMOS leak least (`doc/notes/psw-idle-leakage.md`) | `psw_leak` at fast (row `psw_leak`, 150 nA) and tt (row `psw_ron`, 25 ohm); `idle` | met for the switch: 128.6 nA at fast, 18.3 ohm at tt (`signoff sim psw_leak`); idle_current itself is in F6 and F8 |
+| F2 | every bias is a resistor from VDD, so it falls to a third at slow and doubles at fast | high | `iref`: a VGS/R core and a PTAT core in one reference, with a start-up kick from MEN, gated by MEN; IBZ to zcs, IBM to mppt_cmp, IBL to the guard threshold (`doc/notes/iref-startup.md`) | `iref_start` at every corner and at the crossings (row `iref_start`, 20 us) | met: start 3.5 / 3.6 / 4.4 us at tt / slow / fast, at most 5.7 us at the crossings (`doc/crossings.md`); IBZ 104 / 100 / 101 nA |
 | F1 (zcs) | zcs's own off devices leak the idle budget at fast | high | every device of zcs that is off in idle is stacked or narrow, its PMOS 0.3 to 0.5 um long, its NMOS 0.13 um (this kit's NMOS leak more when longer); CLK reaches the PON latch only while PON is set (`doc/notes/zcs-off-leakage.md`) | `zcs_power` at fast (row `zcs_off`, 20 nA) | met: 18.5 nA at fast (`signoff sim zcs_power`) |
 | F2 (zcs) | the comparator's resistor bias falls to a third at slow | high | zcs biased from iref's IBZ into a long diode, its sinks gated at their drains; loaded gain stages referenced to replicas of the input diode (`doc/notes/zcs-comparator-lag.md`) | `zcs_delay` at slow; `zcs_power` (row `zcs_energy`) | met: zero crossing to P2 off 5.7 / 6.5 ns at slow, Voc 0.2 / 0.1 V (`signoff sim zcs_delay`); 2.29 / 2.85 / 3.35 pJ a pulse at slow / tt / fast (`signoff sim zcs_power`) |
 | F3 | zcs opens late at slow, and the late mean fails the mismatch row | high | early trip by rhigh in the comparator's B input, 4/3.4 um, about 12 / 8.5 / 5.5 mV at slow / tt / fast; comparator held at its balance point until LX has risen (`doc/notes/zcs-wake-up.md`); 1 ns steps through the transfer in the zcs benches (`doc/notes/zcs-false-latch-flip.md`) | `zcs_delay` at every corner, Voc 0.06 to 0.2 V (rows `zcs_delay_slow`, `zcs_unarmed`); `zcs_offset` (row `zcs_sigma`); `zcs_mc` (row `zcs_mismatch`) | met: zero crossing to P2 off 5.7 / 6.5 ns at slow, Voc 0.2 / 0.1 V, and nothing opens ahead of it at tt (0.02 ns at the earliest) or fast (4.6 ns) (`signoff sim zcs_delay`); sigma of the trip point 0.75 / 0.73 / 0.83 mV at tt / slow / fast (`signoff sim zcs_offset`, 30 samples at each); 30 of 30 mismatch samples good, reverse share 3.68 to 4.50 % (`signoff sim zcs_mc`, slow) |
