@@ -47,7 +47,7 @@ turned off again (design review R2).
 
 ## 1. Results
 
-Every figure is from the schematic, since no block is drawn yet. The
+Every figure is from the schematic unless it says otherwise. The core (psw, hdiv, zcs and iref) is drawn by `layout/core.py` and judged by `signoff/core.toml` (DRC, LVS, and the midpoint divider's row on its extracted netlist), but the whole-circuit rows are still judged on the schematics. The
 sequencer acts in every whole-circuit run, in Icarus through d_cosim behind
 the kit's standard-cell buffers, which draw from a supply of their own. Its
 cells' charge enters the whole-circuit figures from their own transistor run
@@ -95,6 +95,18 @@ bench `seq_tran` of this revision at each corner. With the cells counted,
 82.2 % with 2.31 uW of controller power, 0.09 uW of it the cells'; idle at fast
 1.83 uA, 0.52 uA of it the cells'; low_voc at fast, Voc 60 mV, -2.10 uW. What is not met or not built
 stands in `signoff/pending` with its reason.
+
+Runs of the present revision (`signoff sim`, schematic, the core's blocks
+without estimated wire loads, whole-circuit decks at a charge tolerance of
+1e-15 C): harvest at tt, Voc 0.2 V, 80.1 % with 1.76 uW of controller power and
+0.77 % tracking error; idle at fast 1.12 uA (0.52 uA the cells'); low_voc at
+fast, Voc 60 mV, -1.05 uW and a drain of 0.81 uA. The zcs rows, from its
+block runs: 30 of 30 mismatch samples good at slow (reverse share 3.68 to
+4.50 %), zero crossing to P2 off at most 6.47 ns at slow, sigma of the trip
+point 0.73 mV at slow, 18.5 nA off at fast. On the drawn core extracted
+(`signoff run signoff/core.toml`) the midpoint divider stays within 5.76 /
+8.62 / 5.09 % of VDD/2 at tt / slow / fast under 2 pC pulses. The crossings
+of the specification's section 9 are in `doc/crossings.md`.
 
 ## 2. Use
 
