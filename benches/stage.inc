@@ -4,15 +4,17 @@
 .include $ROOT/ip/core.spice
 
 * The bias of zcs (iref's IBZ into about 2 pF of sink gates) settles within
-* about 10 us of MEN rising, which in the IP happens at the start of the
-* 128 us pause. Here MEN is high from the start and FIRE rises at tfire, a
-* CLK fall; Cin is preset so that it has charged to Voc/2 by then.
-.param tfire=12u
+* about 20 us of MEN rising at slow (IBZ's gate 0.416 V at 14 us, 0.4265 V at
+* 20 us, 0.4271 V from 30 us; scratch run of zcs_delay at slow, Voc 0.1 V,
+* schematic), which in the IP happens at the start of the 128 us pause. Here
+* MEN is high from the start and FIRE rises at tfire, a CLK fall that each
+* deck sets before it includes this board. The generator is held at Voc/2
+* until tfire, so Cin sits at Voc/2 when FIRE rises, as in the loop.
 
 * generator, input capacitor, inductor with its ESR
-Vsrc  src   0    {voc}
+Vsrc  src   0    pwl(0 {voc/2} {tfire-2n} {voc/2} {tfire} {voc})
 Rth   src   vin  100
-Cin   vin   0    220n ic={voc*(1-0.5*exp(tfire/22u))}
+Cin   vin   0    220n ic={voc/2}
 Cvb   vin   0    1p
 L1    vin   lxl  20u  ic=0
 Resr  lxl   lx   2.09

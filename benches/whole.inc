@@ -12,6 +12,13 @@ Cvb   vin   0    1p
 L1    vin   lxl  20u  ic=0
 Resr  lxl   lx   2.09
 Clx   lx    0    3p
+* the inductor's own capacitance, 1 pF across it (a self-resonance near
+* 36 MHz, at the low end of 20 uH chip inductors), and 10 fF at its winding's
+* end behind the ESR. Without them the harvest run at slow, 1.1 V, Voc 0.2 V
+* stopped on a timestep too small at a CLK edge with every option set of
+* benches/run_deck.py (doc/notes/bench-step-control.md)
+Cpl   vin   lxl  1p
+Clxl  lxl   0    10f
 
 * storage node and controller supply held at VOUT
 Vout  vout  0    {vdd}

@@ -1,8 +1,10 @@
 * zcs_mc.sp -- zero-current switching under mismatch
 * ---------------------------------------------------------------------------
 * Core, low-side switch and inductor from a preset state, FIRE high from
-* tfire (benches/stage.inc), 24 clock periods; the last 20 are measured.
+* tfire (benches/stage.inc), 24 clock periods; the last 20 are measured,
+* from 21 us, when zcs's bias is within 0.1 % of its final value at slow.
 * ---------------------------------------------------------------------------
+.param tfire=12u
 .include $ROOT/benches/stage.inc
 
 .control

@@ -31,3 +31,10 @@ corner by the configuration (psw_ron at tt) is printed for information.
 | seq cells | seq_tran | fast_hot_low | no wrong output, 0.327 uA idle | met |
 | seq cells | seq_tran | ss_bcs | no wrong output, 0.037 uA idle | met |
 | seq cells | seq_tran | ff_wcs | no wrong output, 0.523 uA idle | function met; idle over the 0.45 uA budget as at fast (0.521 uA), listed under sequencer_idle in `signoff/pending` |
+| zcs | zcs_delay | fast_hot_low | zero crossing to P2 off 6.36 / 6.59 / 6.73 ns at Voc 0.2 / 0.1 / 0.06 V; no unarmed trip, no overlap; midpoint 6.35 % | met (zcs_delay at most 15 ns, zcs_unarmed 0, zcs_overlap 0, vh_switching 10 %) |
+| zcs | zcs_delay | ss_bcs | 1.60 / 2.20 / 3.98 ns; no unarmed trip, no overlap; midpoint 6.16 % | met |
+| zcs | zcs_delay | ff_wcs | 11.08 / 10.96 / 10.60 ns; no unarmed trip, no overlap; midpoint 2.23 % | met against zcs_delay's 15 ns; above the 7 ns of zcs_delay_slow, a row set at slow alone, where the mismatch row is judged |
+
+The zcs lines are from `signoff sim signoff/crossings.toml zcs_delay --corner
+fast_hot_low,ss_bcs,ff_wcs` with FIRE at 24 us (`benches/zcs_delay.sp`),
+schematic, 21 fired periods per case.

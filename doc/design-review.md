@@ -26,8 +26,8 @@ exist yet). Rows marked pending or unmet stand in `signoff/pending`.
 | F1 | the output switch's P2, body on its source, leaks the idle budget into MID at fast | high | P2 400/0.3 um, P1 600/0.2 um, lengths from an operating-point bench of the off switch at fast; every PMOS off in idle 0.2 to 0.3 um long, NMOS off in idle at 0.13 um, where this kit's NMOS leak least (`doc/notes/psw-idle-leakage.md`) | `psw_leak` at fast (row `psw_leak`, 150 nA) and tt (row `psw_ron`, 25 ohm); `idle` | met for the switch: 128.6 nA at fast, 18.3 ohm at tt (`signoff sim psw_leak`); idle_current itself is in F6 and F8 |
 | F2 | every bias is a resistor from VDD, so it falls to a third at slow and doubles at fast | high | `iref`: a VGS/R core and a PTAT core in one reference, with a start-up kick from MEN, gated by MEN; IBZ to zcs, IBM to mppt_cmp, IBL to the guard threshold (`doc/notes/iref-startup.md`) | `iref_start` at every corner and at the crossings (row `iref_start`, 20 us) | met: start 3.5 / 3.6 / 4.4 us at tt / slow / fast, at most 5.7 us at the crossings (`doc/crossings.md`); IBZ 104 / 100 / 101 nA |
 | F1 (zcs) | zcs's own off devices leak the idle budget at fast | high | every device of zcs that is off in idle is stacked or narrow, its PMOS 0.3 to 0.5 um long, its NMOS 0.13 um (this kit's NMOS leak more when longer); CLK reaches the PON latch only while PON is set (`doc/notes/zcs-off-leakage.md`) | `zcs_power` at fast (row `zcs_off`, 20 nA) | met: 18.5 nA at fast (`signoff sim zcs_power`) |
-| F2 (zcs) | the comparator's resistor bias falls to a third at slow | high | zcs biased from iref's IBZ into a long diode, its sinks gated at their drains; loaded gain stages referenced to replicas of the input diode (`doc/notes/zcs-comparator-lag.md`) | `zcs_delay` at slow; `zcs_power` (row `zcs_energy`) | met: zero crossing to P2 off 5.7 / 6.5 ns at slow, Voc 0.2 / 0.1 V (`signoff sim zcs_delay`); 2.29 / 2.85 / 3.35 pJ a pulse at slow / tt / fast (`signoff sim zcs_power`) |
-| F3 | zcs opens late at slow, and the late mean fails the mismatch row | high | early trip by rhigh in the comparator's B input, 4/3.4 um, about 12 / 8.5 / 5.5 mV at slow / tt / fast; comparator held at its balance point until LX has risen (`doc/notes/zcs-wake-up.md`); 1 ns steps through the transfer in the zcs benches (`doc/notes/zcs-false-latch-flip.md`) | `zcs_delay` at every corner, Voc 0.06 to 0.2 V (rows `zcs_delay_slow`, `zcs_unarmed`); `zcs_offset` (row `zcs_sigma`); `zcs_mc` (row `zcs_mismatch`) | met: zero crossing to P2 off 5.7 / 6.5 ns at slow, Voc 0.2 / 0.1 V, and nothing opens ahead of it at tt (0.02 ns at the earliest) or fast (4.6 ns) (`signoff sim zcs_delay`); sigma of the trip point 0.75 / 0.73 / 0.83 mV at tt / slow / fast (`signoff sim zcs_offset`, 30 samples at each); 30 of 30 mismatch samples good, reverse share 3.68 to 4.50 % (`signoff sim zcs_mc`, slow) |
+| F2 (zcs) | the comparator's resistor bias falls to a third at slow | high | zcs biased from iref's IBZ into a long diode, its sinks gated at their drains; loaded gain stages referenced to replicas of the input diode (`doc/notes/zcs-comparator-lag.md`) | `zcs_delay` at slow; `zcs_power` (row `zcs_energy`) | met: zero crossing to P2 off 4.44 / 5.10 ns at slow, Voc 0.2 / 0.1 V (`signoff sim zcs_delay`, FIRE 24 us after MEN); 2.29 / 2.85 / 3.35 pJ a pulse at slow / tt / fast (`signoff sim zcs_power`) |
+| F3 | zcs opens late at slow, and the late mean fails the mismatch row | high | early trip by rhigh in the comparator's B input, 4/3.4 um, about 12 / 8.5 / 5.5 mV at slow / tt / fast; comparator held at its balance point until LX has risen (`doc/notes/zcs-wake-up.md`); 1 ns steps through the transfer in the zcs benches (`doc/notes/zcs-false-latch-flip.md`) | `zcs_delay` at every corner, Voc 0.06 to 0.2 V (rows `zcs_delay_slow`, `zcs_unarmed`); `zcs_offset` (row `zcs_sigma`); `zcs_mc` (row `zcs_mismatch`) | met: zero crossing to P2 off 4.44 / 5.10 ns at slow, Voc 0.2 / 0.1 V, and nothing opens ahead of it at tt (0.03 ns at the earliest) or fast (4.59 ns) (`signoff sim zcs_delay` with FIRE 24 us after MEN; with FIRE at 12 us the first fired period ran on a bias still settling at slow and read 7.06 ns, `doc/notes/zcs-delay-bench-bias.md`); at the crossings 1.6 to 11.1 ns (`doc/crossings.md`); at slow with 1.1 V, a case outside the slow row, P2 opened 4.8 to 5.4 ns ahead of the zero crossing at Voc 0.1 and 0.2 V (`signoff sim zcs_delay --corner slow --at vdd=1.1`); sigma of the trip point 0.75 / 0.73 / 0.83 mV at tt / slow / fast (`signoff sim zcs_offset`, 30 samples at each); 30 of 30 mismatch samples good, reverse share 3.68 to 4.50 % (`signoff sim zcs_mc`, slow) |
 | F4 | the ring-down after a late opening; a measurement that refused a damped cycle | medium | `meas/zcs_mc.py` ends the forward charge at the opening or the zero crossing, whichever is first, so a current that decays without crossing is a good cycle; the damper kept at 4/0.13 um and rhigh 1/1 um after three strengths at slow and fast (`doc/notes/zcs-damper-strength.md`) | `tests/test_zcs_mc.py` (a decaying current gives `zcs_ok = 1`); `zcs_mc` at slow and fast | met: the kept damper gives the least reverse charge at both corners, 3.96 % at slow and 9.74 % at fast without mismatch |
 | F5 | the low-Voc guard threshold scales with VDD, so 60 mV is skipped at 1.3 V | high | VLOW from iref's IBL in rhigh inside foc_sh, about 23 mV at every corner | `iref_start` (VLOW 23.6 / 24.7 / 23.2 mV at tt / slow / fast); `low_voc` at every corner (rows `low_voc_drain`, `low_voc_net`) | drain met at fast (0.81 to 0.95 uA with the cells' 0.52, `signoff sim low_voc` of this revision); net power unmet at fast, Voc 60 mV: -1.05 uW |
 | F6 | the sequencer's own current is in no figure, and its 66 cells leak 0.59 to 0.82 uA at fast | high | 38 cells: a counter of six twisted-ring pairs, decoded DIV_EN and GUARD, SAMPLE's flop clocked once per 64 periods, MEN as the guard's register, FIRE's clock gated by MEN (`doc/notes/seq-fewest-cells.md`); the cells' charge per period of each kind, from their own run at the same corner, added to every whole-circuit figure (`doc/notes/seq-energy-run.md`) | `seq_tran` at every corner (rows `sequencer_cells`, `sequencer_idle`); `harvest`, `idle`, `low_voc` print `plogic_uw` or `ilogic_ua` | function met at every corner; budget unmet: 0.521 uA at fast (0.45 allowed), 0.061 uA at tt |

@@ -81,3 +81,41 @@ stops. The harvest run at tt is still over the plan's 8 minutes (770 s of
 analysis on a loaded machine with 1e-15 C, about 18 minutes before): F7 is
 met only in part, and what is left is hdiv's logic edges and the zcs
 decision, which the tolerances above cannot thin without stopping.
+
+## Stops at CLK edges after zcs's revision
+
+**Seen.** In the CI run of the revision that brought zcs's stacked logic,
+the harvest run at slow, 1.1 V, Voc 0.2 V stopped on "timestep too small"
+with all five option sets of `benches/run_deck.py`, each at a CLK edge
+(155, 155, 145, 175 and 155 us; steps of 6.25e-20 s, the trouble at VIN or
+LXL or unrecorded). Rerun here it did the same. The zcs board stopped the
+same way at slow, 1.1 V, Voc 0.06 V, at a CLK rise at 63 us
+(`signoff sim zcs_delay --corner slow --at vdd=1.1`, its third set ran).
+
+**Read.** A rerun of the zcs board's failing deck saving every node: at
+63 us every node sat within 0.3 mV of its value at the CLK rises of 57, 59
+and 61 us, which passed; nothing in the circuit differed. The stops follow
+the time grid, not a state of the circuit: with CLK shifted by 0.3 ns the
+harvest run stopped at 135 us instead, and with rshunt = 1e12, vntol 10 uV
+and abstol 100 pA (zcs's own bench settings) at 135 us too.
+
+**Tried** (harvest at slow, 1.1 V, Voc 0.2 V, first option set, schematic,
+decks run here by hand):
+
+| change | result |
+|---|---|
+| rshunt 1e12, vntol 10 uV, abstol 100 pA | stopped at 135 us |
+| CLK edges of 5 ns in place of 2 ns | stopped at 138 us, a CLK fall |
+| 10 fF from LXL (between L and its ESR) to ground | stopped at 233 us |
+| 10 fF at LXL, CLK shifted by 0.3 ns | ran through: 80.97 %, tracking 2.14 % |
+| 10 fF at LXL, CLK edges of 5 ns | ran through: 80.96 % |
+| 10 fF at LXL, maximum step 20 ns | ran through: 80.95 % |
+| 10 fF at LXL and 1 pF across L | ran through: 81.02 %, tracking 2.15 %, 1.39 uW controller (cells not counted) |
+
+**Fix.** The whole-circuit board (`benches/whole.inc`) carries the last
+row's capacitances: 1 pF across the inductor is its own winding capacitance
+(a self-resonance near 36 MHz, the low end of 20 uH chip inductors), and
+10 fF at the winding's end behind the ESR. This is not shown to end the
+stops: each row's run is one sample of a grid-dependent failure, so the CI
+runs stay the test. The zcs board (`benches/stage.inc`) keeps the inductor
+without them, since the zcs rows were measured so.
