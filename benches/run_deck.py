@@ -8,7 +8,8 @@ usage: run_deck.py DECK [--logic LOGIC_DECK] -- MEASURE [ARGS ...]
 
 ngspice stops now and then on 'timestep too small' where the power stage
 switches, at one corner and not another. The deck is therefore run with the
-first of OPTIONS, and again with the next set only when a run stops; the log
+first of OPTIONS, and again with the next set only when a run stops (a set may
+also lower the maximum step of the deck's transient); the log
 of every attempt is kept and the set used is printed as options_set. Any
 ngspice failure with every set fails the bench. MEASURE then reads the raw
 file that the deck wrote.
@@ -48,8 +49,13 @@ OPTIONS      = ((BASE_OPTIONS, BASE_TRTOL),
 # points, mostly at the logic edges, with the same figures at tt (79.19 %
 # against 79.19 %, tracking 0.78 % against 0.78 %; doc/notes/bench-step-control.md).
 # The base sets follow as retries.
+# The first retry keeps these options and lowers the maximum step from the
+# deck's 50 ns to 20 ns: the stops at CLK edges follow the time grid, not the
+# circuit's state, and at slow, 1.1 V, Voc 0.2 V every option set below had
+# stopped where a 20 ns maximum step ran through, in the same time
+# (doc/notes/bench-step-control.md).
 WHOLE_OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15"
-WHOLE_SETS    = ((WHOLE_OPTIONS, BASE_TRTOL),) + OPTIONS
+WHOLE_SETS    = ((WHOLE_OPTIONS, BASE_TRTOL), (WHOLE_OPTIONS, BASE_TRTOL, "20n")) + OPTIONS
 
 # ---- the sequencer's cells alone ----
 # No rshunt here: at slow the cells leak well under a nanoampere.
@@ -115,10 +121,12 @@ def attempts(folder, deck, text, label="options_set"):
                        f"or '{LOGIC_OPTIONS}'")
     errors = []
     tried = set()
-    for index, (options, trtol) in enumerate(sets):
+    for index, (options, trtol, *step) in enumerate(sets):
         variant = text.replace(base, options)
         if trtol:
             variant = variant.replace(BASE_TRTOL, trtol)
+        if step:
+            variant = max_step(variant, step[0], deck)
         if variant in tried:
             continue
         tried.add(variant)
@@ -131,6 +139,18 @@ def attempts(folder, deck, text, label="options_set"):
         print(f"{label} = {index}")
         return
     raise RunError("; ".join(errors))
+
+
+def max_step(text, step, deck):
+    """The deck with its one transient's maximum step set to step."""
+    lines = text.splitlines()
+    trans = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+    if len(trans) != 1 or len(lines[trans[0]].split()) < 5:
+        raise RunError(f"{deck} has no single 'tran TSTEP TSTOP TSTART TMAX' line to set a maximum step in")
+    fields = lines[trans[0]].split()
+    fields[4] = step
+    lines[trans[0]] = " ".join(fields)
+    return "\n".join(lines) + "\n"
 
 
 def ngspice(folder, deck, text):

@@ -119,3 +119,10 @@ row's capacitances: 1 pF across the inductor is its own winding capacitance
 stops: each row's run is one sample of a grid-dependent failure, so the CI
 runs stay the test. The zcs board (`benches/stage.inc`) keeps the inductor
 without them, since the zcs rows were measured so.
+
+A first run of the whole board with these capacitances at fast, 1.1 V,
+Voc 0.2 V stopped once more, at 304 us, a CLK fall (`signoff sim harvest
+--corner fast`, first option set); the slow cases all ran with the first
+set. `benches/run_deck.py` therefore retries a whole-circuit deck first
+with the same options and a 20 ns maximum step, the change that ran the
+slow case through in the same time, and only then with the earlier sets.
