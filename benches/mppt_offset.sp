@@ -1,14 +1,18 @@
 * ============================================================================
 * mppt_offset.sp -- mppt_cmp offset, 2 mV overdrive delay, supply current
 * ============================================================================
+* mppt_cmp biased by iref, as in the core; MEN drives both, and iref has a
+* supply of its own so that i(vdd) is the comparator's alone.
 * Pass 1: off current, then slow input ramps through VHOLD = 50 mV and
 * VHOLD = Voc/2. Passes 2 and 3: steps to 2 mV beyond the measured trip
-* point at each VHOLD, from 10 mV on the other side.
+* point at each VHOLD, from 10 mV on the other side. Pass 4: VIN = VHOLD,
+* both at 0 (the pause at Voc 0), then both at 50 mV.
 
 .option method=gear reltol=1e-4
 
 * supply and controls
 vdd    vdd    0      {vdd}
+vddr   vddr   0      {vdd}
 vmen   meng   0      pwl(0 0  5u 0  5.002u {vdd})
 rmen   meng   men    1k
 vgrd   guard  0      0
@@ -20,7 +24,8 @@ vbase  vbase  0      pwl(0 0.04  20u 0.04  220u 0.06  230u 0.06  232u {voc/2-0.0
 +                        240u {voc/2-0.01}  440u {voc/2+0.01})
 vtrim  vin    vbase  0
 
-* device and its sequencer load
+* device, its bias and its sequencer load
+xref   men    vddr   0      ibz    ibm  ibl  iref
 xdut   vin    vlow   vhold  guard  men  vdd  0  cmp  ibm  mppt_cmp
 ccmp   cmp    0      5f
 
@@ -85,7 +90,38 @@ let m2 = $vh2 + 0.004
 meas tran tr_hi  trig v(vbase) val=m1 rise=1 targ v(cmp) val=vmid rise=1
 meas tran tf_hi  trig v(vbase) val=m2 fall=1 targ v(cmp) val=vmid fall=1
 
+set trh = $&tr_hi
+set tfh = $&tf_hi
+
+* pass 4: equal inputs at 0 from MEN's rise, then at 50 mV
+alter @vmen[pwl]  = [ 0 0 5u 0 5.002u $vddv 100u $vddv ]
+alter @vhold[pwl] = [ 0 0 50u 0 52u 0.05 100u 0.05 ]
+alter @vbase[pwl] = [ 0 0 50u 0 52u 0.05 100u 0.05 ]
+alter vtrim dc = 0
+tran 10n 100u
+meas tran ieq0     avg i(vdd) from=30u to=50u
+meas tran cmp0_max max v(cmp)  from=30u to=50u
+meas tran cmp0_min min v(cmp)  from=30u to=50u
+meas tran ieq50    avg i(vdd) from=80u to=100u
+meas tran cmp50_max max v(cmp) from=80u to=100u
+meas tran cmp50_min min v(cmp) from=80u to=100u
+let vddn  = $vddv
+let ieq0_na  = -ieq0*1e9
+let ieq50_na = -ieq50*1e9
+let ieq_na   = (ieq0_na + ieq50_na + abs(ieq0_na - ieq50_na))/2
+let lo0   = abs(cmp0_max)
+let hi0   = abs(vddn - cmp0_min)
+let lo50  = abs(cmp50_max)
+let hi50  = abs(vddn - cmp50_min)
+let rail0  = (lo0 + hi0 - abs(lo0 - hi0))/2/vddn*100
+let rail50 = (lo50 + hi50 - abs(lo50 - hi50))/2/vddn*100
+let eq_rail_pct = (rail0 + rail50 + abs(rail0 - rail50))/2
+let cmp0_v  = (cmp0_max + cmp0_min)/2
+let cmp50_v = (cmp50_max + cmp50_min)/2
+
 * figures
+let tr_hi = $trh
+let tf_hi = $tfh
 let tr_l = $trl
 let tf_l = $tfl
 let d1 = (tr_l + tf_l + abs(tr_l - tf_l))/2
@@ -105,6 +141,12 @@ echo "delay_hi_ns = $&delay_hi_ns"
 echo "icmp_na = $icmpn"
 echo "ioff_na = $ioffn"
 echo "cmp_off_mv = $cmpoff"
+echo "ieq0_na = $&ieq0_na"
+echo "ieq50_na = $&ieq50_na"
+echo "ieq_na = $&ieq_na"
+echo "cmp_eq0_v = $&cmp0_v"
+echo "cmp_eq50_v = $&cmp50_v"
+echo "eq_rail_pct = $&eq_rail_pct"
 .endc
 
 .end
