@@ -1,12 +1,17 @@
 * ============================================================================
 * hold.sp -- foc_sh sample and 8.2 ms hold, loaded by mppt_cmp
 * ============================================================================
+* The comparator runs on iref's IBM through the hold, so the gate current
+* into VHOLD is that of its biased input pair.
 * Pause of 64 clock periods from 2 us (DIV_EN), SAMPLE over periods 56-62,
 * GUARD in period 63, then an 8.2 ms hold while the converter keeps VIN at
 * 0.9 Voc/2 with a 365 kHz, +-6 mV triangle ripple. The generator source
 * behind 100 ohm carries the square wave that makes that ripple on 220 nF.
 
-.option method=gear reltol=1e-4
+* abstol 0.1 pA: the hold node is moved by pA of gate current, and with
+* the default 1 pA the latch's flip at 247 us at fast ends in a time step
+* too small
+.option method=gear reltol=1e-4 abstol=1e-13
 
 * supply
 vdd    vdd    0      {vdd}
@@ -29,9 +34,10 @@ rsmp   smpg   smp    1k
 rgrd   grdg   grd    1k
 rmen   meng   men    1k
 
-* device under test and its comparator load
+* device under test and its comparator load, biased by iref as in the core
 xsh    vin    vhold  vlow   div    smp   vdd   0    ibl    foc_sh
 xcmp   vin    vlow   vhold  grd    men   vdd   0    cmp    ibm    mppt_cmp
+xref   men    vdd    0      ibz    ibm   ibl   iref
 ccmp   cmp    0      5f
 
 .ic v(vin)={0.45*voc} v(vhold)=0

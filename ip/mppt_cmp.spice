@@ -28,29 +28,32 @@ xboff  IBM   MEN    VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u ng=1
 * tail, 4 x IBM
 xpt    tail  IBM    VDD   VDD   sg13_lv_pmos w=4u l=2u ng=4
 
-* input pair, 32 um2 each; W/L 0.5 lifts VSG so the pair stays saturated at fast
-xp1    mir   inp    tail  tail  sg13_lv_pmos w=3.98u l=8u ng=1    ; 0.5 % narrower: offset 0.3 to 1.6 mV over corners
-xp2    out1  VHOLD  tail  tail  sg13_lv_pmos w=4u l=8u ng=1
+* input pair, 32 um2 each, W/L 2: weak inversion for gm, and a low VSG for
+* little gate current into VHOLD
+xp1    mir   inp    tail  tail  sg13_lv_pmos w=8.08u l=4u ng=2    ; 1 % wider: offset 0.4 to 1.1 mV over corners
+xp2    out1  VHOLD  tail  tail  sg13_lv_pmos w=8u l=4u ng=2
 
 * mirror load, 60 um2 each (0.5 mV sigma), long so it saturates at fast
 xn1    mir   mir    VSS   VSS   sg13_lv_nmos w=3u l=20u ng=1
 xn2    out1  mir    VSS   VSS   sg13_lv_nmos w=3u l=20u ng=1
 
 * second stage, 0.5 x IBM load; xn3 small so out1 carries little gate,
-* W/L 0.06 so that it trips with out1 near the mirror's diode voltage
+* W/L 0.09 so that it trips with out1 near the mirror's diode voltage at fast
 xp3    out2  IBM    VDD   VDD   sg13_lv_pmos w=0.5u l=2u ng=1
-xn3    out2  out1   VSS   VSS   sg13_lv_nmos w=0.6u l=10u ng=1
+xn3    out2  out1   VSS   VSS   sg13_lv_nmos w=0.9u l=10u ng=1
 
-* latch: 0.15 x IBM more into out2 while out2b is low; a larger step widens
+* latch: 0.05 x IBM more into out2 while out2b is low; a larger step widens
 * the hysteresis at fast, where the first stage's gain is lowest
-xph1   hys   IBM    VDD   VDD   sg13_lv_pmos w=0.3u l=4u ng=1
-xph2   out2  out2b  hys   VDD   sg13_lv_pmos w=0.3u l=0.13u ng=1
+xph1   hys   IBM    VDD   VDD   sg13_lv_pmos w=0.15u l=6u ng=1
+xph2   out2  out2b  hys   VDD   sg13_lv_pmos w=0.3u l=1u ng=1
 
 * out2b = NOT out2, its supply limited to 0.5 x IBM; xi_n long so that an
-* out2 resting low leaves out2b high
+* out2 resting low leaves out2b high. Lengths of 0.5 to 1 um in the loop:
+* with minimum lengths the latch's flip stopped the hold bench at fast on a
+* time step too small
 xis    isrc  IBM    VDD   VDD   sg13_lv_pmos w=0.5u l=2u ng=1
-xi_p   out2b out2   isrc  VDD   sg13_lv_pmos w=0.3u l=0.13u ng=1
-xi_n   out2b out2   VSS   VSS   sg13_lv_nmos w=0.15u l=0.5u ng=1
+xi_p   out2b out2   isrc  VDD   sg13_lv_pmos w=0.3u l=0.5u ng=1
+xi_n   out2b out2   VSS   VSS   sg13_lv_nmos w=0.15u l=1u ng=1
 xi2_p  out2c out2b  VDD   VDD   sg13_lv_pmos w=0.3u l=0.13u ng=1
 xi2_n  out2c out2b  VSS   VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1
 
