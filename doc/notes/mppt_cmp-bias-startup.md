@@ -12,3 +12,7 @@ Fix: one bias branch (PMOS diode and rhigh), PMOS current sources for tail and
 second stage, and a 73 fF kick capacitor from the inverted MEN onto the bias node.
 The delay at tt fell to 1.5 us (2.7 us after the mirror fix in the note on the
 mirror load), and the bias settles within the 10 us before the ramp.
+
+The rhigh bias and its kick were later removed: the comparator now takes its
+bias from iref's IBM (design review F2), which iref starts within its own
+start-up row.

@@ -1,14 +1,42 @@
 # mppt_cmp: delay at 2 mV overdrive (open)
 
 The comparator's delay with 2 mV beyond its trip point, from 10 mV on the other
-side, is 2.7 us at tt and 7.1 us at slow, against 300 ns at slow. Offset, supply
-current and off current meet their budgets.
+side, is 2.9 to 3.6 us against 300 ns at slow (signoff sim mppt_offset, corners
+tt, slow and fast, schematic):
 
-Cause: the delay is set by C dV / (gm Vod). The mirror load needs 60 um2 per
-device for 0.5 mV of offset sigma, so the mirror node carries about 1 pF of gate,
-and the 150 nA budget at tt leaves 6 nA of bias at slow (rhigh bias, VDD 0.8 V).
-A 300 ns delay at slow needs about 100 nA per input device there, several times
-the budget at tt.
+| corner | rise, 50 mV | fall, 50 mV | rise, Voc/2 | fall, Voc/2 | delay_ns |
+|---|---|---|---|---|---|
+| tt | 1894 ns | 2528 ns | 1900 ns | 3447 ns | 3447 |
+| slow | 1818 ns | 2760 ns | 1827 ns | 3603 ns | 3603 |
+| fast | 1941 ns | 2034 ns | 1987 ns | 2938 ns | 2938 |
 
-Not fixed. Options: a larger current budget, a bias that holds its current at
-0.8 V, or a low-gain preamplifier ahead of the mirror stage.
+With the rhigh bias the figure was 2743 ns at tt and 7089 ns at slow. The bias
+from iref's IBM (22 to 28 nA over corners) gives the tail 4 x IBM at every
+corner, so the slow corner is no longer the worst, but the first stage is not
+faster at tt.
+
+**Cause.** A 2 mV overdrive unbalances the tail's 100 nA by gm x 2 mV, about
+3.4 nA at slow. out1 (about 7 fF) must swing from where the previous input left
+it to the second stage's trip: from about 50 mV (the mirror output in triode,
+10 mV below) or from near the tail (the input device in triode, 10 mV above)
+to near the mirror's diode voltage, 0.25 to 0.35 V. At VHOLD = Voc/2 the tail,
+and with it out1's upper rest, sit 50 mV higher, so the fall there is the
+slowest case. The mirror's diode node (two 60 um2 devices, kept for the offset
+spread) adds its own pole of a few hundred ns.
+
+**Tried** (scratch decks of the step test, VHOLD 50 mV, schematic):
+
+| change | slow rise / fall | what went wrong |
+|---|---|---|
+| mirror 0.5/16 um (8 um2), pair 32 um2 | 0.72 / 0.52 us | out1's swing of 0.3 V still sets the rise |
+| as above, xn3 0.15/0.5 um | 0.55 / 0.27 us | at fast the mirror's diode sits at 0.21 V and the pair's tail at 0.25 V: the pair is in triode, the first stage's gain falls to about 3, and CMP stays high |
+| as above, out1 held within 100 mV below the mirror's diode by an NMOS follower from a replica of the mirror (enabled while CMP is low) | 0.29 / 0.44 us | offset -4 to -9 mV at tt: the replica and clamp devices of other lengths than the mirror set a clamp current at balance; fall still limited by out1's upper rest |
+
+The fast variants all need the mirror below 15 um2, which puts the offset
+spread above 1 mV, and a clamp of out1 on both sides whose current at balance
+tracks the mirror at every corner. Neither was finished.
+
+**Not fixed.** Options left: clamps of out1 on both sides built from replicas
+of the mirror and input devices at their own lengths, a preamplifier of low
+gain (diode or resistor loads) ahead of the mirror stage so that no node swings
+more than about 50 mV, or a larger current budget than 150 nA at tt.
