@@ -52,7 +52,7 @@ Xpass  clk rst_n cmp_pass fire_pass div_en_pass sample_pass guard_pass men_pass
 +      vdd_pass 0 seq_cells
 
 * ---- loads: the inputs each pin drives ----
-* FIRE: lsw's command gate. DIV_EN: foc_sh's enable and inverter. SAMPLE:
+* FIRE: lsw's command gate. DIV_EN: foc_sh's enable switch. SAMPLE:
 * the sample switch. GUARD: mppt_cmp's select. MEN: the 81 um2 start-up
 * capacitor and the inverters and switches of iref and mppt_cmp.
 .param cfire=8f cdiv=12f csample=4f cguard=6f cmen=140f

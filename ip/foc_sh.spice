@@ -20,12 +20,13 @@ xch4   VHOLD  VSS  cap_cmim w=58u l=58u
 xch5   VHOLD  VSS  cap_cmim w=58u l=58u
 xch6   VHOLD  VSS  cap_cmim w=58u l=58u
 
-* guard reference, 1/44 of VDD: 43 over 1 segments of 0.5x30 um (90 kohm each)
-xdinv_p  div_n  DIV_EN  VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1
-xdinv_n  div_n  DIV_EN  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
-xlen     ltop   div_n   VDD  VDD  sg13_lv_pmos w=1u l=0.13u ng=1
-xrltop   ltop   VLOW    VSS  rhigh w=0.5u l=30u b=42
-xrlbot   VLOW   VSS     VSS  rhigh w=0.5u l=30u b=0
+* guard reference: iref's IBL in rhigh, about 23 mV at every corner and any
+* VDD (a tap of VDD skipped Voc 60 mV at 1.3 V). The resistor is the load
+* IBL is set against in iref_start. IBL flows only while MEN, which covers
+* the pause and its guard period. XRJN joins the comparator's guard input;
+* it carries no DC current
+xrlow    IBL    VSS     VSS  rhigh w=0.5u l=25u b=9
+xrjn     IBL    VLOW    VSS  rhigh w=0.5u l=2u  b=0
 
 * wire loads, estimated
 xwhold  VHOLD  VSS  cparasitic c=20f
