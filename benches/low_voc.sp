@@ -3,9 +3,9 @@
 * One pause with sample and guard, then 47 periods of the run: below the
 * guard nothing may fire, above it the pulses must not drain VOUT.
 * The guard lets Voc above about 49 / 50 / 53 mV fire at fast / tt / slow.
-* Net power breaks even near Voc 76 mV at fast (-0.39 uW at 75 mV, +6.85 at
-* 90 mV) and lies above zero from the guard up at tt and slow (+4.43 and
-* +4.41 uW at 60 mV); signoff sim low_voc, schematic
+* Net power breaks even near Voc 76 mV at fast (-0.39 uW at 75 mV, +1.98 at
+* 80 mV); at tt and slow it is positive at 60 mV (+4.43 and +4.41 uW),
+* lower Voc not run there. signoff sim low_voc, schematic
 * (doc/notes/foc_sh-guard-level.md).
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/whole.inc

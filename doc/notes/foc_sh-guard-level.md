@@ -32,6 +32,7 @@ runs of this revision, schematic:
 | signoff sim low_voc, before the fix | fast | 60 mV | -0.21 uW | 0.85 uW | 0.68 uW | -1.05 uW | 0 of 38 |
 | signoff sim low_voc | fast | 60 mV | 4.93 uW | 12.03 uW | 0.76 uW | -7.10 uW | 34 of 38 |
 | signoff sim low_voc | fast | 75 mV | 9.73 uW | 10.13 uW | 0.76 uW | -0.39 uW | 34 of 38 |
+| signoff sim low_voc | fast | 80 mV | 11.58 uW | 9.59 uW | 0.76 uW | 1.98 uW | |
 | signoff sim low_voc | fast | 90 mV | 15.55 uW | 8.70 uW | 0.76 uW | 6.85 uW | 33 of 38 |
 | signoff sim low_voc | tt | 60 mV | 6.55 uW | 2.11 uW | 0.09 uW | 4.43 uW | 30 of 38 |
 | signoff sim low_voc | slow | 60 mV | 5.30 uW | 0.89 uW | 0.04 uW | 4.41 uW | 32 of 38 |
@@ -50,6 +51,11 @@ in this revision) gave 5.15 uW out, 5.55 uW of controller power (0.74 uW
 the cells') and -0.40 uW net: the stage alone then gains about 4.4 pJ a
 fired period (about 12.2 pJ into VOUT against 7.8 pJ from VDD), and the
 cells, the 0.55 uA floor and the comparator's decisions take the rest.
+
+Net power therefore breaks even near Voc 76 mV at fast, between the runs
+at 75 and 80 mV. At tt and slow it is positive at 60 mV, where the
+comparator's crossings cost little (controller power 2.11 and 0.89 uW);
+no run was made there between the guard and 60 mV, nor at 90 mV.
 
 **A fired period at fast, 60 mV** (zcs_delay at fast, Voc 0.06 V,
 `signoff sim zcs_delay --corner fast --at voc=0.06`, schematic: 4.95 ns
