@@ -23,6 +23,11 @@ The same scratch transient gives VLOW 23.2 mV at fast against VHOLD 28.2
 mV, so the guard now lets Voc above about 49 mV fire at fast (about 50 mV
 at tt and 53 mV at slow from the iref_start levels and the 0.47 divider).
 
+Below the guard nothing fires: at fast, Voc 40 mV, the drain is 0.805 uA
+(row low_voc_drain, limit 1 uA; `signoff sim low_voc --corner fast --at
+voc=0.04`, schematic), against 0.81 uA in the skipped 60 mV run before the
+fix.
+
 **Then.** With every run firing, the whole circuit at fast is net negative
 for a second reason, the MPPT comparator (design review F8). Whole-circuit
 runs of this revision, schematic:
