@@ -14,7 +14,8 @@ reached iref and its start-up bench, whose rhigh load gives 23.6 / 24.7 /
 23.2 mV at tt / slow / fast, but not foc_sh. foc_sh still made VLOW as
 1/44 of VDD: 29.0 mV at 1.3 V against a held 28.2 mV at Voc 60 mV (scratch
 transient of foc_sh and iref alone at fast, schematic). The guard
-therefore sat at Voc 61.6 mV at 1.3 V and 53 mV at 1.1 V.
+therefore sat at Voc 61.6 mV at 1.3 V, and by the same ratio at about
+53 mV at 1.1 V.
 
 **Fix.** VLOW is IBL in the same rhigh as in iref_start (0.5 x 25 um, 10
 segments), joined to the comparator's guard input by one segment that
@@ -37,7 +38,7 @@ runs of this revision, schematic:
 | signoff sim low_voc, before the fix | fast | 60 mV | -0.21 uW | 0.85 uW | 0.68 uW | -1.05 uW | 0 of 38 |
 | signoff sim low_voc | fast | 60 mV | 4.93 uW | 12.03 uW | 0.76 uW | -7.10 uW | 34 of 38 |
 | signoff sim low_voc | fast | 75 mV | 9.73 uW | 10.13 uW | 0.76 uW | -0.39 uW | 34 of 38 |
-| signoff sim low_voc | fast | 80 mV | 11.58 uW | 9.59 uW | 0.76 uW | 1.98 uW | |
+| signoff sim low_voc | fast | 80 mV | 11.58 uW | 9.59 uW | 0.76 uW | 1.98 uW | 34 of 38 |
 | signoff sim low_voc | fast | 90 mV | 15.55 uW | 8.70 uW | 0.76 uW | 6.85 uW | 33 of 38 |
 | signoff sim low_voc | tt | 60 mV | 6.55 uW | 2.11 uW | 0.09 uW | 4.43 uW | 30 of 38 |
 | signoff sim low_voc | slow | 60 mV | 5.30 uW | 0.89 uW | 0.04 uW | 4.41 uW | 32 of 38 |
@@ -50,9 +51,8 @@ At fast, Voc 60 mV, VDD draws 13 to 17 uA for about 4 us whenever VIN
 drifts through the held value: the comparator's second stage and output
 NOR pass slowly through mid-rail, against 0.6 to 0.9 uA for the rest of
 the controller between pulses. CMP lies between 10 and 90 % of VDD for 20 %
-of the window. A scratch run of the same case with the comparator of the
-redesign that makes CMP end at a rail (its own branch, commit 934df97, not
-in this revision) gave 5.15 uW out, 5.55 uW of controller power (0.74 uW
+of the window. A scratch run of the same case with a redesigned comparator
+whose output ends at a rail (not in this revision, schematic) gave 5.15 uW out, 5.55 uW of controller power (0.74 uW
 the cells') and -0.40 uW net: the stage alone then gains about 4.4 pJ a
 fired period (about 12.2 pJ into VOUT against 7.8 pJ from VDD), and the
 cells, the 0.55 uA floor and the comparator's decisions take the rest.
