@@ -100,7 +100,7 @@ Runs of the present revision (`signoff sim`, schematic, the core's blocks
 without estimated wire loads, whole-circuit decks at a charge tolerance of
 1e-15 C): harvest at tt, Voc 0.2 V, 80.1 % with 1.76 uW of controller power and
 0.77 % tracking error; idle at fast 1.12 uA (0.52 uA the cells'); low_voc at
-fast, Voc 60 mV, -7.10 uW, every run firing now that the guard level comes
+fast, Voc 60 mV, -7.70 uW, every run firing now that the guard level comes
 from iref (`doc/notes/foc_sh-guard-level.md`), and +4.43 uW at tt. The zcs rows, from its
 block runs: 30 of 30 mismatch samples good at slow (reverse share 3.68 to
 4.50 %), zero crossing to P2 off at most 6.47 ns at slow, sigma of the trip

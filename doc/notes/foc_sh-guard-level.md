@@ -31,7 +31,10 @@ fix.
 
 **Then.** With every run firing, the whole circuit at fast is net negative
 for a second reason, the MPPT comparator (design review F8). Whole-circuit
-runs of this revision, schematic:
+runs, schematic, on the board before the inductor's own capacitance was
+added to benches/whole.inc; with it, the same run at fast, Voc 60 mV, gave
+4.25 uW out, 11.95 uW of controller power (0.76 uW the cells') and
+-7.70 uW net:
 
 | run | corner | Voc | output | controller | cells | net | fired periods after 150 us |
 |---|---|---|---|---|---|---|---|
