@@ -78,3 +78,9 @@ pulse at 1.3 V), LX falls to -0.22 V and the damper brings it back to VIN
 within about 90 ns without ringing. Nothing in the fired period is out of
 order: at 1.3 V what decides the balance is the fixed energy a pulse (the
 switches' gates, zcs, LX's charge) against 16 pJ stored.
+
+The fix leaves the power stage as it was. Its rows on the present
+zcs_delay board (`signoff sim zcs_delay`, schematic): zero crossing to P2
+off at most 5.10 ns at slow, Voc 0.1 V, 0.47 ns at tt, Voc 0.2 V, and
+4.95 ns at fast, Voc 0.06 V (that one on the board before FIRE waited for
+the bias); no unarmed trip and no overlap in any of them.
