@@ -4,9 +4,10 @@
 * guard nothing may fire, above it the pulses must not drain VOUT.
 * The guard lets Voc above about 49 / 50 / 53 mV fire at fast / tt / slow
 * (VLOW of iref_start over the 0.47 divider).
-* Net power breaks even near Voc 76 mV at fast (-0.39 uW at 75 mV, +1.98 at
-* 80 mV); at tt and slow it is positive at 60 mV (+4.43 and +4.41 uW),
-* lower Voc not run there. signoff sim low_voc, schematic
+* Net power breaks even near Voc 77 mV at fast (-7.70 uW at 60 mV, +1.37 at
+* 80 mV; -0.39 uW at 75 mV before the inductor's capacitance was on the
+* board); at tt and slow it is positive at 60 mV (+4.43 and +4.41 uW, the
+* earlier board), lower Voc not run there. signoff sim low_voc, schematic
 * (doc/notes/foc_sh-guard-level.md).
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/whole.inc

@@ -34,7 +34,8 @@ for a second reason, the MPPT comparator (design review F8). Whole-circuit
 runs, schematic, on the board before the inductor's own capacitance was
 added to benches/whole.inc; with it, the same run at fast, Voc 60 mV, gave
 4.25 uW out, 11.95 uW of controller power (0.76 uW the cells') and
--7.70 uW net:
+-7.70 uW net, and at 80 mV 10.91 uW out, 9.54 uW of controller power and
++1.37 uW net (second option set of run_deck):
 
 | run | corner | Voc | output | controller | cells | net | fired periods after 150 us |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +62,8 @@ fired period (about 12.2 pJ into VOUT against 7.8 pJ from VDD), and the
 cells, the 0.55 uA floor and the comparator's decisions take the rest.
 
 Net power therefore breaks even near Voc 76 mV at fast, between the runs
-at 75 and 80 mV. At tt and slow it is positive at 60 mV, where the
+at 75 and 80 mV, and about 1 mV higher on the present board, which gives
+0.6 uW less at 80 mV. At tt and slow it is positive at 60 mV, where the
 comparator's crossings cost little (controller power 2.11 and 0.89 uW);
 no run was made there between the guard and 60 mV, nor at 90 mV.
 
