@@ -47,67 +47,72 @@ turned off again (design review R2).
 
 ## 1. Results
 
-Every figure is from the schematic unless it says otherwise. The core (psw, hdiv, zcs and iref) is drawn by `layout/core.py` and judged by `signoff/core.toml` (DRC, LVS, and the midpoint divider's row on its extracted netlist), but the whole-circuit rows are still judged on the schematics. The
-sequencer acts in every whole-circuit run, in Icarus through d_cosim behind
-the kit's standard-cell buffers, which draw from a supply of their own. Its
-cells' charge enters the whole-circuit figures from their own transistor run
-at the same corner in the same bench (`benches/seq_tran.sp`, counted period by
-period by `meas/seq_energy.py`); the table's whole-circuit figures are from
-the CI run before that, with neither the cells nor the buffers in them.
+Every figure here is from the schematic. The core (psw, hdiv, zcs and iref) is
+drawn by `layout/core.py` and judged by `signoff/core.toml` (DRC, LVS, and the
+midpoint divider's row on its extracted netlist: within 5.09 to 8.62 % of
+VDD/2 under 2 pC pulses), but the whole-circuit rows are still judged on the
+schematics; `signoff/pending` says what that leaves open. The sequencer acts
+in every whole-circuit run, in Icarus through d_cosim behind the kit's
+standard-cell buffers, and its cells' charge enters the whole-circuit figures
+from their own transistor run at the same corner in the same bench
+(`benches/seq_tran.sp`, counted period by period by `meas/seq_energy.py`).
 
-The rows below are the specification's (reuboost specification, section 3)
-and the project's own, measured on the schematic in the CI run of this
-revision (`bash .ci/run` on a clean clone, `signoff run signoff/reuboost.toml`,
-2026-12-21, 35 minutes on 8 cores, verdict SIGNOFF OPEN).
+The table is the output of `doc/results_table.py` for the values of one run:
+`bash .ci/run` on a clean clone of this revision with `../shared` beside it,
+2026-12-22, 3572 s on 8 cores, 446 core-minutes of bench runs, verdict SIGNOFF
+OPEN for both configurations (`from` names the netlist each value came from:
+`schematic`, or `configured` for the sequencer's RTL bench). Rows are the
+specification's (reuboost specification, section 3) and the project's own.
 
-| row | limit | tt | slow | fast | state |
-|---|---|---|---|---|---|
-| efficiency, Voc 0.2 V, VOUT 1.1 V | at least 50 % | 82.4 % | 83.5 % | 80.2 % | met |
-| tracking, mean Vin from Voc/2, Voc 0.1 / 0.2 V | at most 10 % | 0.20 / 0.94 % | 1.19 / 2.90 % | 3.38 / 3.90 % | met |
-| controller power, Voc 0.2 V, 1.1 V | at most 8 uW | 2.13 uW | | | met, flops not counted |
-| function at typical (function_tt) | at least 50 % | 82.4 % | | | met |
-| function at each corner's own VOUT (0.8, 1.1, 1.3 V) | at least 50 % | 82.4 % | 74.3 % | 77.9 % | met |
-| zcs mismatch, 30 samples, share good | at least 0.966 | | 0.60 | | unmet |
-| hold drift over 8.2 ms | at most 3 mV | | | 1.72 mV | met |
-| idle current, Voc 0, 1.3 V | at most 1 uA | | | 1.33 uA | unmet |
-| model agreement | at most 5 pp | | | | not built |
-| sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | | met |
-| sequencer cells on transistors, wrong outputs | 0 | 0 | 0 | 0 | met |
-| sequencer cells, frame-mean current with every run skipped | at most 0.45 uA at fast | 0.061 uA | 0.038 uA | 0.521 uA | unmet at fast |
-| sequencer slack and routing | | | | | not built |
-| zcs unarmed trips, Voc 0.06 to 0.2 V | 0 | 0 | 0 | 0 | met |
-| N and P2 overlap | 0 ns | 0 | 0 | 0 | met |
-| zero crossing to P2 off | at most 15 ns | -0.6 ns | 9.5 ns | 3.2 ns | met |
-| midpoint through 20 fired periods | at most 10 % | 3.1 % | 3.0 % | 3.7 % | met |
-| drain below the guard, Voc 20 and 40 mV | at most 1 uA | 0.11 uA | 0.07 uA | 1.12 uA | unmet at fast |
-| net power above the guard, Voc 60 and 90 mV | at least 0 uW | 4.3 / 14.5 uW | 5.0 / 13.9 uW | -1.46 / 5.1 uW | unmet at fast |
-| MPPT comparator offset, nominal | at most 2 mV | 1.08 mV | 1.28 mV | 0.74 mV | met |
-| MPPT comparator delay, 2 mV overdrive | at most 300 ns at slow | 2743 ns | 7089 ns | 1265 ns | unmet |
-| MPPT comparator offset sigma, 30 samples | at most 1 mV | 1.05 mV | | | unmet |
-| midpoint divider under 2 pC pulses / idle | 10 % / 3 % | 5.6 / 0.32 % | 8.0 / 0.31 % | 5.0 / 0.33 % | met |
+| row | limit | tt | slow | fast | from | state |
+|---|---|---|---|---|---|---|
+| efficiency | at least 50 % | 80.9 (vdd=1.1 voc=0.2) | 80.87 (vdd=1.1 voc=0.2) | 79.62 (vdd=1.1 voc=0.2) | schematic | met |
+| tracking | at most 10 % | 1.164 (voc=0.1); 2.144 (voc=0.2) | 1.776 (voc=0.1); 2.559 (voc=0.2) | 0.09754 (voc=0.1); 1.621 (voc=0.2) | schematic | met |
+| zcs_mismatch | at least 0.966 |  | 1 (mean of 30 samples) |  | schematic | met |
+| hold_drift | at most 3 mV |  |  | 1.805 | schematic | met |
+| idle_current | at most 1 uA |  |  | 0.8112 (voc=0) | schematic | met |
+| controller_power | at most 8 uW | 1.858 (vdd=1.1 voc=0.2) |  |  | schematic | met |
+| model_agreement | at most 5 pp |  |  |  | - | not measured |
+| model_low_voc | at least 45 % |  |  |  | - | not measured |
+| function_tt | at least 50 % | 80.9 (vdd=1.1 voc=0.2) |  |  | schematic | met |
+| function_corners | at least 50 % | 80.9 (voc=0.2) | 69.28 (voc=0.2) | 79.24 (voc=0.2) | schematic | met |
+| sequencer_bench | at most 0 | 0 |  |  | configured | met |
+| sequencer_reset | at most 0 | 0 |  |  | configured | met |
+| sequencer_setup_slack | at least 0 ns |  |  |  | - | not measured |
+| sequencer_hold_slack | at least 0 ns |  |  |  | - | not measured |
+| sequencer_routing | at most 0 |  |  |  | - | not measured |
+| zcs_unarmed | at most 0 | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | schematic | met |
+| zcs_overlap | at most 0 ns | 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.1); 0 (voc=0.2) | schematic | met |
+| zcs_delay | at most 15 ns | 0.7438 (voc=0.1); 0.4688 (voc=0.2) | 5.096 (voc=0.1); 4.44 (voc=0.2) | 4.985 (voc=0.1); 4.914 (voc=0.2) | schematic | met |
+| vh_switching | at most 10 % | 2.09 (voc=0.1); 2.441 (voc=0.2) | 3.138 (voc=0.1); 5.079 (voc=0.2) | 2.587 (voc=0.1); 2.365 (voc=0.2) | schematic | met |
+| low_voc_drain | at most 1 uA | 0.1091 (voc=0.02); 0.1091 (voc=0.04) | 0.06713 (voc=0.02); 0.06714 (voc=0.04) | 0.8051 (voc=0.02); 0.8052 (voc=0.04) | schematic | met |
+| low_voc_net | at least 0 uW | 4.014 (voc=0.06); 14.24 (voc=0.09) | 4.487 (voc=0.06); 12.66 (voc=0.09) | -1.18 (voc=0.06); 9.866 (voc=0.09) | schematic | unmet |
+| mppt_voff | at most 2 mV | 0.4631 | 0.5627 | 1.029 | schematic | met |
+| mppt_delay | at most 300 ns |  | 3603 |  | schematic | unmet |
+| mppt_equal_current | at most 640 nA | 155.4 | 119.4 | 181.9 | schematic | met |
+| mppt_equal_rail | at most 10 % | 7.506e-06 | 8.182e-08 | 0.0005214 | schematic | met |
+| hdiv_vh_load | at most 10 % | 5.345 | 7.848 | 4.744 | schematic | met |
+| hdiv_vh_idle | at most 3 % | 0.02613 | 0.0216 | 0.03577 | schematic | met |
+| mppt_sigma | at most 1 mV | 0.7969 (sigma of 30 samples) |  |  | schematic | met |
+| sequencer_cells | at most 0 | 0 | 0 | 0 | schematic | met |
+| sequencer_idle | at most 0.45 uA |  |  | 0.5211 | schematic | unmet |
+| iref_start | at most 20 us | 3.111 | 4.15 | 4.079 | schematic | met |
+| zcs_delay_slow | at most 7 ns |  | 5.096 (voc=0.1); 4.44 (voc=0.2) |  | schematic | met |
+| zcs_sigma | at most 1 mV |  | 0.7336 (sigma of 30 samples) |  | schematic | met |
+| zcs_energy | at most 4 pJ | 2.852 | 2.278 | 3.345 | schematic | met |
+| zcs_off | at most 20 nA |  |  | 18.5 | schematic | met |
+| psw_leak | at most 150 nA |  |  | 128.5 | schematic | met |
+| psw_ron | at most 25 ohm | 18.26 |  |  | schematic | met |
 
-Other figures of the same run: efficiency at Voc 0.1 V is 73.0 % at tt,
-68.3 % at slow (0.8 V) and 37.6 % at fast (1.3 V), where the controller draws
-7.3 uW; controller power at Voc 0.2 V is 0.82 uW at slow (0.8 V) and 4.81 uW at
-fast (1.3 V). The two sequencer rows are from `signoff sim` runs of the
-bench `seq_tran` of this revision at each corner. With the cells counted,
-`signoff sim` runs of this revision gave: harvest at tt, Voc 0.2 V,
-82.2 % with 2.31 uW of controller power, 0.09 uW of it the cells'; idle at fast
-1.83 uA, 0.52 uA of it the cells'; low_voc at fast, Voc 60 mV, -2.10 uW. What is not met or not built
-stands in `signoff/pending` with its reason.
-
-Runs of the present revision (`signoff sim`, schematic, the core's blocks
-without estimated wire loads, whole-circuit decks at a charge tolerance of
-1e-15 C): harvest at tt, Voc 0.2 V, 80.1 % with 1.76 uW of controller power and
-0.77 % tracking error; idle at fast 1.12 uA (0.52 uA the cells'); low_voc at
-fast, Voc 60 mV, -7.70 uW, every run firing now that the guard level comes
-from iref (`doc/notes/foc_sh-guard-level.md`), and +4.43 uW at tt. The zcs rows, from its
-block runs: 30 of 30 mismatch samples good at slow (reverse share 3.68 to
-4.50 %), zero crossing to P2 off at most 6.47 ns at slow, sigma of the trip
-point 0.73 mV at slow, 18.5 nA off at fast. On the drawn core extracted
-(`signoff run signoff/core.toml`) the midpoint divider stays within 5.76 /
-8.62 / 5.09 % of VDD/2 at tt / slow / fast under 2 pC pulses. The crossings
-of the specification's section 9 are in `doc/crossings.md`.
+Other figures of the same run: efficiency at Voc 0.1 V is 70.9 % at tt
+(1.1 V), 62.9 % at slow (0.8 V) and 52.9 % at fast (1.3 V), where the
+controller draws 5.4 uW, 0.74 uW of it the sequencer's cells; controller power
+at Voc 0.2 V is 0.81 uW at slow (0.8 V) and 4.36 uW at fast (1.3 V). Idle at
+fast draws 0.81 uA, 0.52 uA of it the sequencer's cells; during the 64-period
+pause the whole circuit draws 1.31 uA. At fast, Voc 60 mV, every run fires
+and the output gains 4.51 uW, less than the controller's 5.69 uW. The crossings
+of the specification's section 9 are in `doc/crossings.md`. What is not met or
+not built stands in `signoff/pending` with its reason.
 
 ## 2. Use
 
@@ -140,4 +145,4 @@ means that everything that failed stands in `signoff/pending`.
 | `tests/` | pytest tests of the measurement scripts; inputs the project writes are in `tests/cases/` |
 | `layout/` | `core.py`, the KLayout script that draws the core (psw, hdiv, iref, zcs) from the kit's PCells (`make layout` writes `build/layout/*.gds`), and `png.py`, which draws `doc/layout-core.png` (`make layout-png`) |
 | `signoff/` | the configurations (`reuboost.toml` of the whole circuit, `core.toml` of the drawn core), the locked limits and the pending list |
-| `doc/` | the design review record and the notes on design failures |
+| `doc/` | the design review record, the corner crossings (`crossings.md`), the notes on design failures, the layout plot, and `results_table.py`, which prints the table of results above from a run's `values.csv` |

@@ -38,3 +38,16 @@ corner by the configuration (psw_ron at tt) is printed for information.
 The zcs lines are from `signoff sim signoff/crossings.toml zcs_delay --corner
 fast_hot_low,ss_bcs,ff_wcs` with FIRE at 24 us (`benches/zcs_delay.sp`),
 schematic, 21 fired periods per case.
+
+| mppt_cmp | mppt_offset | fast_hot_low | offset 0.96 mV, 2 mV delay 2871 ns, 154 nA on, 166 nA with equal inputs, CMP within 0.0012 % of a rail, 5.7 nA off | offset met (2 mV), equal-input rows met; delay unmet as at every corner (`mppt_delay` in `signoff/pending`) |
+| mppt_cmp | mppt_offset | ss_bcs | offset 0.47 mV, delay 2282 ns, 219 nA on, 214 nA with equal inputs, 0.005 nA off | offset met; delay unmet as above |
+| mppt_cmp | mppt_offset | ff_wcs | offset 2.22 mV at 50 mV and 2.00 mV at Voc/2, delay 3820 ns, 125 nA on, 131 nA with equal inputs, 7.9 nA off | offset unmet (2 mV), listed as `crossing_mppt_voff` in `signoff/pending`; delay unmet as above |
+| foc_sh | hold | fast_hot_low | ngspice stopped on a timestep too small at 2.57 ms (trouble at VIN) | not measured, listed as `crossing_hold` in `signoff/pending` |
+| foc_sh | hold | ss_bcs | ngspice stopped on a timestep too small at 0.78 ms (trouble at the guard node) | not measured, as above |
+| foc_sh | hold | ff_wcs | drift 1.17 mV over 8.2 ms, ratio 0.4655 | met (3 mV) |
+
+The mppt_cmp and foc_sh lines are from `signoff sim signoff/crossings.toml
+mppt_offset --corner fast_hot_low,ss_bcs,ff_wcs --samples 0` and the same with
+the bench `hold`, schematic, of the revision with the comparator biased from
+iref and its railed output. The hold deck runs in one attempt, without the
+option retries of `benches/run_deck.py`.
