@@ -20,7 +20,7 @@ exist yet). Rows marked pending or unmet stand in `signoff/pending`.
 | R5 | between Voc 6 and 50 mV every pulse drains VOUT | high | low-Voc guard in period 63: VHOLD against VLOW (about 25 mV of VDD); below it the run is skipped and the comparator is off | `low_voc` at Voc 20 and 40 mV (row `low_voc_drain`); idle row | no pulse fires below the guard at any corner; the drain is unmet at fast (1.12 uA, output-switch leakage) |
 | R6 | idle current over 1 uA with the clock running | high | 6-bit full-rate prescaler with the upper count clock-gated; comparator off after a failed guard; P switch length from a leakage run | `idle` at fast (idle row) | met: 0.81 uA at fast with the sequencer's cells, 0.52 uA of them, counted (CI rehearsal of this revision) |
 | R7 | whole-circuit runs too long for CI | medium | the sequencer runs in Icarus through d_cosim behind the kit's buffers; its cells' charge per period comes from a run of the cell netlist alone, started mid-frame, in the same bench (`doc/notes/seq-energy-run.md`) | `.ci/run` prints each run's wall time | partly met: runs fit in CI; the cells' energy comes from their own run in each bench (F6) |
-| S1 | a pulse too small to arm the comparator leaves the output switch on until CLK rises | high | the timeout trip: an unarmed PON is reset 20 to 80 ns after it rose, and the damper then turns on | `zcs_delay` at Voc 0.06 V (row `zcs_unarmed`); `low_voc` at 60 and 90 mV (row `low_voc_net`) | no unarmed trip at 60 mV; net power unmet at fast, 60 mV (-7.70 uW, see F5 and F8) |
+| S1 | a pulse too small to arm the comparator leaves the output switch on until CLK rises | high | the timeout trip: an unarmed PON is reset 20 to 80 ns after it rose, and the damper then turns on | `zcs_delay` at Voc 0.06 V (row `zcs_unarmed`); `low_voc` at 60 and 90 mV (row `low_voc_net`) | no unarmed trip at 60 mV; net power unmet at fast, 60 mV (-1.18 uW in the CI rehearsal of this revision, see F5) |
 | S2 | the mismatch bench counts on-time charge as forward charge | high | forward charge is integrated only from each N turn-off to the next zero crossing; reverse charge over the whole record; the 5 % limit unchanged | `tests/test_zcs_mc.py` (the late-opening case gives `zcs_ok = 0`) | met |
 | S3 | the MPPT comparator's random offset has no limit or mismatch run | high | input pair of 32 um2 at W/L 2 and mirror of 60 um2 per device, biased from iref | `mppt_offset` with 30 fixed-seed samples at the 50 mV input level (row `mppt_sigma`, sigma at most 1 mV) | met: 0.797 mV over 30 samples at tt (CI rehearsal of this revision) |
 | F1 | the output switch's P2, body on its source, leaks the idle budget into MID at fast | high | P2 400/0.3 um, P1 600/0.2 um, lengths from an operating-point bench of the off switch at fast; every PMOS off in idle 0.2 to 0.3 um long, NMOS off in idle at 0.13 um, where this kit's NMOS leak least (`doc/notes/psw-idle-leakage.md`) | `psw_leak` at fast (row `psw_leak`, 150 nA) and tt (row `psw_ron`, 25 ohm); `idle` | met for the switch: 128.6 nA at fast, 18.3 ohm at tt (`signoff sim psw_leak`); idle_current itself is in F6 and F8 |

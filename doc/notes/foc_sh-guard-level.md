@@ -86,3 +86,9 @@ zcs_delay board (`signoff sim zcs_delay`, schematic): zero crossing to P2
 off at most 5.10 ns at slow, Voc 0.1 V, 0.47 ns at tt, Voc 0.2 V, and
 4.95 ns at fast, Voc 0.06 V (that one on the board before FIRE waited for
 the bias); no unarmed trip and no overlap in any of them.
+
+**Now.** With mppt_cmp's railed output (`doc/notes/mppt_cmp-latch-after-nor.md`)
+merged, the CI rehearsal of that revision (`bash .ci/run` on a clean clone,
+schematic) gave at fast, Voc 60 mV, 4.51 uW out, 5.69 uW of controller power
+(0.74 uW the cells') and -1.18 uW net; +9.87 uW at 90 mV; +4.01 / +4.49 uW at
+tt / slow at 60 mV. The row stays unmet at fast, 60 mV (`signoff/pending`).
