@@ -126,3 +126,27 @@ Voc 0.2 V stopped once more, at 304 us, a CLK fall (`signoff sim harvest
 set. `benches/run_deck.py` therefore retries a whole-circuit deck first
 with the same options and a 20 ns maximum step, the change that ran the
 slow case through in the same time, and only then with the earlier sets.
+
+## Run time in the CI rehearsal of the revision with the railed mppt_cmp
+
+`bash .ci/run` on a clean clone with `../shared` beside it, 8 cores, nothing
+else running for most of it: 3572 s in all, 446 core-minutes of bench runs
+(the sums below are of the wall times `.ci/run` prints per run folder).
+
+| bench | runs | core-minutes | longest run |
+|---|---|---|---|
+| harvest | 9 | 186 | 2174 s (tt, Voc 0.1 V: two stops, the third option set ran) |
+| low_voc | 12 | 80 | 823 s |
+| zcs_mc | 30 | 71 | 157 s |
+| mppt_offset | 33 | 39 | 79 s |
+| zcs_delay | 9 | 26 | 278 s |
+| zcs_offset | 30 | 22 | 49 s |
+| the rest | 20 | 22 | 289 s (idle) |
+
+A harvest run that ran with the first set took 16 minutes here, against the
+plan's 8; four of nine stopped once or twice at a CLK edge, and the 20 ns
+retry ran two of them through at the same cost as a first attempt. At tt
+the case at 1.1 V, Voc 0.2 V is run twice with the same deck, once for the
+efficiency row (at 1.1 V) and once for the tracking row (at the corner's own
+VOUT, 1.1 V at tt): 19 minutes spent twice. Design review F7 stays unmet
+(`signoff/pending`, ci_time).
