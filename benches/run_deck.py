@@ -51,9 +51,9 @@ OPTIONS      = ((BASE_OPTIONS, BASE_TRTOL),
 # The base sets follow as retries.
 # The first retry keeps these options and lowers the maximum step from the
 # deck's 50 ns to 20 ns: the stops at CLK edges follow the time grid, not the
-# circuit's state, and at slow, 1.1 V, Voc 0.2 V every option set below had
-# stopped where a 20 ns maximum step ran through, in the same time
-# (doc/notes/bench-step-control.md).
+# circuit's state. At slow, 1.1 V, Voc 0.2 V every option set below had
+# stopped, and on the board with 10 fF at LXL a 20 ns maximum step ran
+# through in the time of a 50 ns one (doc/notes/bench-step-control.md).
 WHOLE_OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-15"
 WHOLE_SETS    = ((WHOLE_OPTIONS, BASE_TRTOL), (WHOLE_OPTIONS, BASE_TRTOL, "20n")) + OPTIONS
 
