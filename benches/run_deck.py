@@ -33,7 +33,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-MINUTES      = 30            # one attempt
+MINUTES      = 45            # one attempt: a harvest run on the extracted core took 24 minutes on a loaded machine
 INCLUDE      = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)", re.IGNORECASE)
 FAILURES     = ("timestep too small", "simulation(s) aborted", "error:", "fatal")
 BASE_OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-11 chgtol=1e-16"
@@ -75,6 +75,64 @@ PINS_WRITE = ("let clk = v(clk)", "let vdd = v(vdd)", "let div_en = v(xdut.div_e
 
 class RunError(Exception):
     pass
+
+
+# ---- probes into extracted cells ----
+# A cell simulated from its layout is one flat subcircuit in which the
+# schematic's inner net x1/n is named x1_n. A probe v(xdut.xcore.xpsw.gp2) is
+# followed down the instances; from the first name that is no instance of the
+# subcircuit it has reached, the rest of the path is joined with '_'
+# (v(xdut.xcore.xpsw_gp2)). Probes that resolve as written are kept.
+PROBE = re.compile(r"\bv\(([A-Za-z_][\w]*(?:\.[\w]+)+)\)", re.IGNORECASE)
+
+
+def subcircuits(lines, table=None, seen=()):
+    """Subcircuit name -> {instance name: subcircuit name}, both lower case, with the top level under ''."""
+    table = {} if table is None else table
+    current = ""
+    table.setdefault(current, {})
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".include" and len(fields) > 1:
+            path = Path(fields[1].strip("'\""))
+            if path.is_file() and path not in seen:
+                subcircuits(path.read_text(errors="replace").splitlines(), table, seen + (path,))
+        elif word == ".subckt" and len(fields) > 1:
+            current = fields[1].lower()
+            table.setdefault(current, {})
+        elif word == ".ends":
+            current = ""
+        elif word.startswith("x"):
+            names = [field for field in fields[1:] if "=" not in field]
+            if names:
+                table[current][word] = names[-1].lower()
+    return table
+
+
+def probe(path, table):
+    """The probe's path, its tail joined with '_' below an extracted cell."""
+    parts = path.split(".")
+    scope = ""
+    for index, part in enumerate(parts[:-1]):
+        child = table.get(scope, {}).get(part.lower())
+        if child is None:
+            return ".".join(parts[:index]) + ("." if index else "") + "_".join(parts[index:])
+        scope = child
+    return path
+
+
+def map_probes(lines, netlist):
+    table = subcircuits(lines + [f".include {netlist}"])
+    return [PROBE.sub(lambda match: f"v({probe(match.group(1), table)})", line) for line in lines]
 
 
 def environment(name):
@@ -216,6 +274,7 @@ def main(argv):
     body = expand(ROOT / deck)
     if logic is not None:
         body = with_pins(body, deck)
+    body = map_probes(body, environment("SIGNOFF_NETLIST"))
     attempts(folder, "deck.sp", "\n".join(header(body[0]) + body[1:]) + "\n")
     if logic is not None:
         cells = expand(ROOT / logic)

@@ -1,7 +1,8 @@
 * ============================================================================
 * whole.inc -- board around the whole circuit
 * ============================================================================
-.include $ROOT/ip/core.spice
+* The core (output switch, midpoint divider, zcs, iref) is a listed cell of
+* signoff/reuboost.toml, drawn and extracted: no ip/core.spice here.
 .include $ROOT/ip/reuboost.spice
 
 * generator, input capacitor preset at Voc, inductor with its ESR

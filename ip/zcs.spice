@@ -8,7 +8,12 @@
 * stacked where it can be (0.16 nA). NMOS that are on while idle are narrow
 * too, for their gate current (0.27 nA per um at 1.3 V). Most trip edges move
 * a gate back to its idle state, through devices that are on while idle.
-* Inner nodes of stacks carry 1 fF and logic nets 2 fF of estimated wiring.
+* The schematic holds no wire loads, so that LVS matches it to the drawn
+* core: the whole-circuit runs simulate the drawn core, extracted, and the
+* power-stage and block runs this schematic (signoff/reuboost.toml). Weak
+* gates on slow inputs (TDB on the timeout ramp) then switch bare nodes,
+* where ngspice stopped on a timestep too small with 1 fF on them;
+* benches/run_deck.py retries a stopped run with other options.
 * Bias: IBZ (about 100 nA from iref while MEN) into a diode sets NB, which
 * stays put while the comparator sleeps; every branch is gated at its drain,
 * so it wakes with its sink biased. NB settles within about 10 us of MEN
@@ -25,7 +30,6 @@ XMN  Y A VSS VSS sg13_lv_nmos w={wn} l={nl}
 XMP  Y  A VDD VDD sg13_lv_pmos w={wp} l={pl}
 XMN1 Y  A n1  VSS sg13_lv_nmos w={wn} l=0.13u
 XMN2 n1 A VSS VSS sg13_lv_nmos w={wn} l=0.13u
-XWN1  n1  VSS   cparasitic c=1f
 .ends zcs_invs
 
 .subckt zcs_nand2 A B Y VDD VSS wn=0.3u wpa=0.3u wpb=0.3u pla=0.3u plb=0.3u
@@ -33,7 +37,6 @@ XMPA Y  A VDD VDD sg13_lv_pmos w={wpa} l={pla}
 XMPB Y  B VDD VDD sg13_lv_pmos w={wpb} l={plb}
 XMNA Y  A n1  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNB n1 B VSS VSS sg13_lv_nmos w={wn} l=0.13u
-XWN1  n1  VSS   cparasitic c=1f
 .ends zcs_nand2
 
 * NAND gates whose A input is off while idle: its pull-down is stacked
@@ -43,8 +46,6 @@ XMPB Y  B VDD VDD sg13_lv_pmos w={wpb} l={plb}
 XMNA Y  A n1  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNC n1 A n2  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNB n2 B VSS VSS sg13_lv_nmos w={wn} l=0.13u
-XWN1  n1  VSS   cparasitic c=1f
-XWN2  n2  VSS   cparasitic c=1f
 .ends zcs_nand2a
 
 .subckt zcs_nand3a A B C Y VDD VSS wn=0.3u wp=0.3u pl=0.3u
@@ -55,9 +56,6 @@ XMNA Y  A n1  VSS sg13_lv_nmos w={wn} l=0.13u
 XMND n1 A n2  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNB n2 B n3  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNC n3 C VSS VSS sg13_lv_nmos w={wn} l=0.13u
-XWN1  n1  VSS   cparasitic c=1f
-XWN2  n2  VSS   cparasitic c=1f
-XWN3  n3  VSS   cparasitic c=1f
 .ends zcs_nand3a
 
 .subckt zcs_nand3 A B C Y VDD VSS wn=0.6u wp=0.3u pl=0.3u
@@ -67,8 +65,6 @@ XMPC Y  C VDD VDD sg13_lv_pmos w={wp} l={pl}
 XMNA Y  A n1  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNB n1 B n2  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNC n2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u
-XWN1  n1  VSS   cparasitic c=1f
-XWN2  n2  VSS   cparasitic c=1f
 .ends zcs_nand3
 
 * NOR gates with stacked pull-downs, for outputs high while idle
@@ -79,9 +75,6 @@ XMNA Y  A na  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNC na A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMNB Y  B nb  VSS sg13_lv_nmos w={wn} l=0.13u
 XMND nb B VSS VSS sg13_lv_nmos w={wn} l=0.13u
-XWN1  n1  VSS   cparasitic c=1f
-XWNA  na  VSS   cparasitic c=1f
-XWNB  nb  VSS   cparasitic c=1f
 .ends zcs_nor2
 
 .subckt zcs_nor3 A B C Y VDD VSS wp=0.6u pl=0.3u wn=0.15u
@@ -94,11 +87,6 @@ XMNB Y  B nb  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNE nb B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMNC Y  C nc  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNF nc C VSS VSS sg13_lv_nmos w={wn} l=0.13u
-XWN1  n1  VSS   cparasitic c=1f
-XWN2  n2  VSS   cparasitic c=1f
-XWNA  na  VSS   cparasitic c=1f
-XWNB  nb  VSS   cparasitic c=1f
-XWNC  nc  VSS   cparasitic c=1f
 .ends zcs_nor3
 
 * Y = not (A and B or C); pull-downs stacked for an output high while idle
@@ -110,9 +98,6 @@ XMNA Y  A na  VSS sg13_lv_nmos w={wn} l=0.13u
 XMNB na B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 XMNC Y  C nc  VSS sg13_lv_nmos w={wc} l=0.13u
 XMND nc C VSS VSS sg13_lv_nmos w={wc} l=0.13u
-XWN1  n1  VSS   cparasitic c=1f
-XWNA  na  VSS   cparasitic c=1f
-XWNC  nc  VSS   cparasitic c=1f
 .ends zcs_aoi21
 
 * PMOS gain stage against a gated sink; output loaded by RL to REF
@@ -122,7 +107,6 @@ XME1  OUT   EN    DE    VSS  sg13_lv_nmos w=1u   l=0.13u  ; stacked: idle leakag
 XME2  DE    EN    D     VSS  sg13_lv_nmos w=1u   l=0.13u
 XMS   D     NB    VSS   VSS  sg13_lv_nmos w=2u   l=8u     ; 2 uA, density of the input sinks
 XRL   OUT   REF   VSS   rhigh w=0.5u l=20u b=0            ; gain about 3 with 2 uA at slow
-XWDE  DE    VSS   cparasitic c=1f
 .ends zcs_gst
 
 * reference for the loaded stages: VOUT less the VSG of a 2/0.3 diode at 2 uA
@@ -131,7 +115,6 @@ XMP   REF   REF   VOUT  VOUT sg13_lv_pmos w=2u   l=0.3u
 XME1  REF   EN    DE    VSS  sg13_lv_nmos w=1u   l=0.13u
 XME2  DE    EN    D     VSS  sg13_lv_nmos w=1u   l=0.13u
 XMS   D     NB    VSS   VSS  sg13_lv_nmos w=2u   l=8u
-XWDE  DE    VSS   cparasitic c=1f
 .ends zcs_ref
 
 * Common-gate comparator: OUT high while LX is above VOUT.
@@ -157,8 +140,6 @@ XEA1  G     EN    DA1   VSS  sg13_lv_nmos w=3u   l=0.13u
 XEA2  DA1   EN    DA    VSS  sg13_lv_nmos w=3u   l=0.13u
 XEB1  OUTA  EN    DB1   VSS  sg13_lv_nmos w=3u   l=0.13u
 XEB2  DB1   EN    DB    VSS  sg13_lv_nmos w=3u   l=0.13u
-XWA1  DA1   VSS   cparasitic c=2f
-XWB1  DB1   VSS   cparasitic c=2f
 XSA   DA    NB    VSS   VSS  sg13_lv_nmos w=8u   l=8u
 XSB   DB    NB    VSS   VSS  sg13_lv_nmos w=8u   l=8u
 
@@ -193,18 +174,11 @@ XMP3  X3    X2    VOUT  VOUT sg13_lv_pmos w=2u   l=0.3u
 XME3  X3    EN    DE3   VSS  sg13_lv_nmos w=1u   l=0.13u
 XME4  DE3   EN    D3    VSS  sg13_lv_nmos w=1u   l=0.13u
 XMS3  D3    NB    VSS   VSS  sg13_lv_nmos w=2u   l=8u
-XWE3  DE3   VSS   cparasitic c=2f
 XMO3  X3    LXHB  VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
 
 * outputs; BELOW rises on the trip path through XI1's short PMOS
 XI1   X3    OUTB  VDD VSS zcs_inv wn=0.3u wp=1.2u pl=0.13u
 XI2   OUTB  OUT   VDD VSS zcs_inv wn=0.3u wp=0.3u pl=0.3u
-XWO   OUT   VSS   cparasitic c=2f
-XWOB  OUTB  VSS   cparasitic c=2f
-XWLH  LXHB  VSS   cparasitic c=2f
-XWHB  HOLDB VSS   cparasitic c=2f
-XWHD  HOLD  VSS   cparasitic c=2f
-XWRL  REL   VSS   cparasitic c=2f
 .ends zcs_cmp
 
 .subckt zcs LX VOUT VDD VSS NG NOFF CLK RST_N PON DAMP IBZ
@@ -212,8 +186,7 @@ XWRL  REL   VSS   cparasitic c=2f
 * bias diode: 100 nA sets about 7 uA in each 8/8 sink at every corner; a
 * narrower diode carries the narrow-width shift of Vt and gave 13 / 8 / 5 uA
 XMD   IBZ   IBZ   VSS   VSS  sg13_lv_nmos w=0.5u l=34u
-XCNB  IBZ   VSS   cap_cmim w=10u l=10u
-XWNB  IBZ   VSS   cparasitic c=20f                          ; across the sinks
+XCNB  IBZ   VSS   cap_cmim w=10u l=10u                          ; across the sinks
 * the gated sinks leave saturation while off and move channel charge onto
 * NB at each edge of EN; these gates take the opposite charge from ENB
 XKA   ENB   IBZ   ENB   VSS  sg13_lv_nmos w=4u   l=8u
@@ -231,8 +204,6 @@ XONB  NG    ONW   ONWB      VDD VSS zcs_nor2 wp=0.6u pl=0.3u
 XEN1  ONW   NGB   ENA       VDD VSS zcs_nand2a wn=0.3u wpa=0.15u wpb=0.3u pla=0.5u
 XEN2  ENA   PONQB EN        VDD VSS zcs_nand2 wn=0.3u wpa=0.8u wpb=0.3u pla=0.3u plb=0.3u  ; B holds EN while PON
 XEN3  EN    ENB             VDD VSS zcs_invs wn=1.2u wp=1.2u pl=0.13u  ; drives the 64 um2 of XKA, XKB
-XWEN  EN    VSS   cparasitic c=10f
-XWENB ENB   VSS   cparasitic c=20f
 XCMP  LX    VOUT  EN ENB COMP BELOW IBZ VDD VSS zcs_cmp
 
 * PON latch of NAND gates: set once N is off, reset by a trip, CLK or reset.
@@ -265,25 +236,4 @@ XDQ   NG    PONQ  ONW DAMPQ VDD VSS zcs_nor3 wp=0.6u pl=0.3u
 XDO1  DAMPQ DAMPO           VDD VSS zcs_inv  wn=0.3u wp=0.15u pl=0.5u
 XDO2  DAMPO DAMP            VDD VSS zcs_invs wn=0.6u wp=0.6u pl=0.13u
 
-* wire loads, estimated: 2 fF a logic net. Weak gates on slow inputs (TDB
-* on the timeout ramp) otherwise switch a node of 1 fF and stop ngspice on
-* a timestep too small
-XWRS  RST   VSS   cparasitic c=2f
-XWNG  NGB   VSS   cparasitic c=2f
-XWON  ONW   VSS   cparasitic c=2f
-XWOB  ONWB  VSS   cparasitic c=2f
-XWEA  ENA   VSS   cparasitic c=2f
-XWSP  SPB   VSS   cparasitic c=2f
-XWCR  CRB   VSS   cparasitic c=2f
-XWPQ  PONQ  VSS   cparasitic c=2f
-XWQB  PONQB VSS   cparasitic c=2f
-XWSB  SAB   VSS   cparasitic c=2f
-XWSA  SA    VSS   cparasitic c=2f
-XWAR  ARM   VSS   cparasitic c=2f
-XWAB  ARMB  VSS   cparasitic c=2f
-XWTD  TDB   VSS   cparasitic c=2f
-XWAT  AT    VSS   cparasitic c=2f
-XWTR  TRIPB VSS   cparasitic c=2f
-XWDQ  DAMPQ VSS   cparasitic c=2f
-XWDO  DAMPO VSS   cparasitic c=2f
 .ends zcs

@@ -12,10 +12,16 @@ LAYOUT_SRC    := layout/core.py ip/core.spice ip/psw.spice ip/hdiv.spice ip/iref
 
 .PHONY: layout layout-png layout-clean
 
-layout: $(LAYOUT_BUILD)/core.gds
+layout: $(LAYOUT_BUILD)/core.gds $(LAYOUT_BUILD)/core.spice
 
 $(LAYOUT_BUILD)/core.gds: $(LAYOUT_SRC)
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PY) layout/core.py $(LAYOUT_BUILD)
+
+# the core's netlist that every bench simulates: Magic's capacitance-only
+# extraction (signoff extract), its parallel fingers merged
+$(LAYOUT_BUILD)/core.spice: $(LAYOUT_BUILD)/core.gds signoff/core.toml layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice $@
 
 # committed picture of the core (doc/layout-core.png), remade by hand after a layout change
 layout-png: $(LAYOUT_BUILD)/core.gds layout/png.py
