@@ -11,8 +11,11 @@ row and case, with the netlist each value came from); CONFIG, by default
 signoff/reuboost.toml with its include, gives each row's limit and unit. Each
 corner's cell lists that corner's values with the case that gave them; the
 state is met when every value keeps the limit, unmet otherwise, and not
-measured for a row with no value. The README's table is this script's output
-for the run the README names.
+measured for a row with no value. signoff labels every value of a bench with
+its cells "schematic"; a row whose bench lists the cell core, which the
+configuration simulates from its layout, is labelled "core extracted, rest
+schematic". The README's table is this script's output for the run the
+README names.
 """
 
 import csv
@@ -23,8 +26,18 @@ from pathlib import Path
 CORNERS = ("tt", "slow", "fast")
 
 
+DRAWN = "core extracted, rest schematic"
+
+
+def drawn_benches(config):
+    """Benches that list a cell the configuration simulates from its layout."""
+    data = tomllib.loads(config.read_text())
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    return {bench["name"] for bench in data.get("bench", []) if drawn & set(bench.get("cell", []))}
+
+
 def rows_of(config):
-    """Row name -> (limit text, bound, sense, unit), in the configuration's order."""
+    """Row name -> (limit text, bound, sense, unit, bench), in the configuration's order."""
     data = tomllib.loads(config.read_text())
     specs = []
     if "include" in data:
@@ -34,9 +47,11 @@ def rows_of(config):
     for spec in specs:
         unit = spec.get("unit", "")
         if "max" in spec:
-            rows[spec["name"]] = (f"at most {spec['max']:g} {unit}".strip(), spec["max"], "max", unit)
+            rows[spec["name"]] = (f"at most {spec['max']:g} {unit}".strip(), spec["max"], "max", unit,
+                                  spec["figure"].split(".")[0])
         elif "min" in spec:
-            rows[spec["name"]] = (f"at least {spec['min']:g} {unit}".strip(), spec["min"], "min", unit)
+            rows[spec["name"]] = (f"at least {spec['min']:g} {unit}".strip(), spec["min"], "min", unit,
+                                  spec["figure"].split(".")[0])
         else:
             raise SystemExit(f"row {spec['name']} has neither min nor max")
     return rows
@@ -57,6 +72,7 @@ def main(argv):
     values = Path(argv[1])
     config = Path(argv[2] if len(argv) == 3 else "signoff/reuboost.toml")
     rows = rows_of(config)
+    drawn = drawn_benches(config)
     found = {name: {corner: [] for corner in CORNERS} for name in rows}
     netlists = {name: set() for name in rows}
     with open(values, newline="") as handle:
@@ -70,7 +86,7 @@ def main(argv):
             netlists[line["row"]].add(line["netlist"])
     print("| row | limit | tt | slow | fast | from | state |")
     print("|---|---|---|---|---|---|---|")
-    for name, (limit, bound, sense, unit) in rows.items():
+    for name, (limit, bound, sense, unit, bench) in rows.items():
         cells, every = [], []
         for corner in CORNERS:
             parts = []
@@ -84,7 +100,8 @@ def main(argv):
             state = "met"
         else:
             state = "unmet"
-        source = ", ".join(sorted(netlists[name])) or "-"
+        labels = {DRAWN if bench in drawn and label == "schematic" else label for label in netlists[name]}
+        source = ", ".join(sorted(labels)) or "-"
         print(f"| {name} | {limit} | {cells[0]} | {cells[1]} | {cells[2]} | {source} | {state} |")
     return 0
 

@@ -47,35 +47,45 @@ turned off again (design review R2).
 
 ## 1. Results
 
-Every figure here is from the schematic. The core (psw, hdiv, zcs and iref) is
-drawn by `layout/core.py` and judged by `signoff/core.toml` (DRC, LVS, and the
-midpoint divider's row on its extracted netlist: within 5.09 to 8.62 % of
-VDD/2 under 2 pC pulses), but the whole-circuit rows are still judged on the
-schematics; `signoff/pending` says what that leaves open. The sequencer acts
+The core (psw, hdiv, zcs and iref) is drawn by `layout/core.py` and judged by
+`signoff/core.toml`: DRC, LVS of each block and of the core, and the midpoint
+divider's row on its extracted netlist. The whole-circuit rows (benches
+harvest, idle and low_voc: efficiency, tracking, controller power, idle
+current, the low-Voc rows and the function rows) run on the drawn core,
+extracted by Magic (capacitance only) with the parallel fingers of each
+device merged (`layout/merge_fingers.py`), and on the schematics of lsw,
+foc_sh, mppt_cmp and the sequencer; the power-stage and block rows run on
+the schematics, which hold no wire loads. On the drawn core the zero-current
+path is slower than on the schematics, and what that leaves open is in
+`signoff/pending` (drawn_core) and `doc/notes/drawn-core-wiring.md`. The sequencer acts
 in every whole-circuit run, in Icarus through d_cosim behind the kit's
 standard-cell buffers, and its cells' charge enters the whole-circuit figures
 from their own transistor run at the same corner in the same bench
 (`benches/seq_tran.sp`, counted period by period by `meas/seq_energy.py`).
 
 The table is the output of `doc/results_table.py` for the values of one run:
-`bash .ci/run` on a clean clone of this revision with `../shared` beside it,
-2026-12-22, 3572 s on 8 cores, 446 core-minutes of bench runs, verdict SIGNOFF
-OPEN for both configurations (`from` names the netlist each value came from:
-`schematic`, or `configured` for the sequencer's RTL bench). Rows are the
-specification's (reuboost specification, section 3) and the project's own.
+`bash .ci/run` on a clean clone with `../shared` beside it, 2026-12-22, of
+the commit that brought the drawn core into the whole-circuit benches (its
+circuits and benches are this revision's; the planted faults and the fault's
+build in `signoff/core.toml` changed after it), 4057 s on 8 cores, 478
+core-minutes of bench runs (`from` names
+the netlist each value came from: `core extracted, rest schematic` for the
+whole-circuit benches, `schematic`, or `configured` for the sequencer's RTL
+bench). Rows are the specification's (reuboost specification, section 3) and
+the project's own.
 
 | row | limit | tt | slow | fast | from | state |
 |---|---|---|---|---|---|---|
-| efficiency | at least 50 % | 80.9 (vdd=1.1 voc=0.2) | 80.87 (vdd=1.1 voc=0.2) | 79.62 (vdd=1.1 voc=0.2) | schematic | met |
-| tracking | at most 10 % | 1.164 (voc=0.1); 2.144 (voc=0.2) | 1.776 (voc=0.1); 2.559 (voc=0.2) | 0.09754 (voc=0.1); 1.621 (voc=0.2) | schematic | met |
+| efficiency | at least 50 % | 59.22 (vdd=1.1 voc=0.2) | 55.48 (vdd=1.1 voc=0.2) | 59.36 (vdd=1.1 voc=0.2) | core extracted, rest schematic | met |
+| tracking | at most 10 % | 1.669 (voc=0.1); 2.245 (voc=0.2) | 4.199 (voc=0.1); 2.542 (voc=0.2) | 4.033 (voc=0.1); 0.8198 (voc=0.2) | core extracted, rest schematic | met |
 | zcs_mismatch | at least 0.966 |  | 1 (mean of 30 samples) |  | schematic | met |
 | hold_drift | at most 3 mV |  |  | 1.805 | schematic | met |
-| idle_current | at most 1 uA |  |  | 0.8112 (voc=0) | schematic | met |
-| controller_power | at most 8 uW | 1.858 (vdd=1.1 voc=0.2) |  |  | schematic | met |
+| idle_current | at most 1 uA |  |  | 0.9816 (voc=0) | core extracted, rest schematic | met |
+| controller_power | at most 8 uW | 2.207 (vdd=1.1 voc=0.2) |  |  | core extracted, rest schematic | met |
 | model_agreement | at most 5 pp |  |  |  | - | not measured |
 | model_low_voc | at least 45 % |  |  |  | - | not measured |
-| function_tt | at least 50 % | 80.9 (vdd=1.1 voc=0.2) |  |  | schematic | met |
-| function_corners | at least 50 % | 80.9 (voc=0.2) | 69.28 (voc=0.2) | 79.24 (voc=0.2) | schematic | met |
+| function_tt | at least 50 % | 59.22 (vdd=1.1 voc=0.2) |  |  | core extracted, rest schematic | met |
+| function_corners | at least 50 % | 59.22 (voc=0.2) | 42.5 (voc=0.2) | 55.65 (voc=0.2) | core extracted, rest schematic | unmet |
 | sequencer_bench | at most 0 | 0 |  |  | configured | met |
 | sequencer_reset | at most 0 | 0 |  |  | configured | met |
 | sequencer_setup_slack | at least 0 ns |  |  |  | - | not measured |
@@ -83,10 +93,10 @@ specification's (reuboost specification, section 3) and the project's own.
 | sequencer_routing | at most 0 |  |  |  | - | not measured |
 | zcs_unarmed | at most 0 | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | schematic | met |
 | zcs_overlap | at most 0 ns | 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.1); 0 (voc=0.2) | schematic | met |
-| zcs_delay | at most 15 ns | 0.7438 (voc=0.1); 0.4688 (voc=0.2) | 5.096 (voc=0.1); 4.44 (voc=0.2) | 4.985 (voc=0.1); 4.914 (voc=0.2) | schematic | met |
-| vh_switching | at most 10 % | 2.09 (voc=0.1); 2.441 (voc=0.2) | 3.138 (voc=0.1); 5.079 (voc=0.2) | 2.587 (voc=0.1); 2.365 (voc=0.2) | schematic | met |
-| low_voc_drain | at most 1 uA | 0.1091 (voc=0.02); 0.1091 (voc=0.04) | 0.06713 (voc=0.02); 0.06714 (voc=0.04) | 0.8051 (voc=0.02); 0.8052 (voc=0.04) | schematic | met |
-| low_voc_net | at least 0 uW | 4.014 (voc=0.06); 14.24 (voc=0.09) | 4.487 (voc=0.06); 12.66 (voc=0.09) | -1.18 (voc=0.06); 9.866 (voc=0.09) | schematic | unmet |
+| zcs_delay | at most 15 ns | 0.445 (voc=0.1); 0.1975 (voc=0.2) | 4.449 (voc=0.1); 3.794 (voc=0.2) | 4.665 (voc=0.1); 4.604 (voc=0.2) | schematic | met |
+| vh_switching | at most 10 % | 2.043 (voc=0.1); 1.799 (voc=0.2) | 3.075 (voc=0.1); 4.921 (voc=0.2) | 2.51 (voc=0.1); 2.312 (voc=0.2) | schematic | met |
+| low_voc_drain | at most 1 uA | 0.3189 (voc=0.02); 0.319 (voc=0.04) | 0.224 (voc=0.02); 0.2241 (voc=0.04) | 0.9744 (voc=0.02); 0.9743 (voc=0.04) | core extracted, rest schematic | met |
+| low_voc_net | at least 0 uW | -11.71 (voc=0.06); -2.046 (voc=0.09) | -4.608 (voc=0.06); 0.6422 (voc=0.09) | -13.37 (voc=0.06); -10.91 (voc=0.09) | core extracted, rest schematic | unmet |
 | mppt_voff | at most 2 mV | 0.4631 | 0.5627 | 1.029 | schematic | met |
 | mppt_delay | at most 300 ns |  | 3603 |  | schematic | unmet |
 | mppt_equal_current | at most 640 nA | 155.4 | 119.4 | 181.9 | schematic | met |
@@ -97,22 +107,23 @@ specification's (reuboost specification, section 3) and the project's own.
 | sequencer_cells | at most 0 | 0 | 0 | 0 | schematic | met |
 | sequencer_idle | at most 0.45 uA |  |  | 0.5211 | schematic | unmet |
 | iref_start | at most 20 us | 3.111 | 4.15 | 4.079 | schematic | met |
-| zcs_delay_slow | at most 7 ns |  | 5.096 (voc=0.1); 4.44 (voc=0.2) |  | schematic | met |
-| zcs_sigma | at most 1 mV |  | 0.7336 (sigma of 30 samples) |  | schematic | met |
-| zcs_energy | at most 4 pJ | 2.852 | 2.278 | 3.345 | schematic | met |
-| zcs_off | at most 20 nA |  |  | 18.5 | schematic | met |
+| zcs_delay_slow | at most 7 ns |  | 4.449 (voc=0.1); 3.794 (voc=0.2) |  | schematic | met |
+| zcs_sigma | at most 1 mV |  | 0.7337 (sigma of 30 samples) |  | schematic | met |
+| zcs_energy | at most 4 pJ | 2.75 | 2.234 | 3.181 | schematic | met |
+| zcs_off | at most 20 nA |  |  | 18.45 | schematic | met |
 | psw_leak | at most 150 nA |  |  | 128.5 | schematic | met |
 | psw_ron | at most 25 ohm | 18.26 |  |  | schematic | met |
 
-Other figures of the same run: efficiency at Voc 0.1 V is 70.9 % at tt
-(1.1 V), 62.9 % at slow (0.8 V) and 52.9 % at fast (1.3 V), where the
-controller draws 5.4 uW, 0.74 uW of it the sequencer's cells; controller power
-at Voc 0.2 V is 0.81 uW at slow (0.8 V) and 4.36 uW at fast (1.3 V). Idle at
-fast draws 0.81 uA, 0.52 uA of it the sequencer's cells; during the 64-period
-pause the whole circuit draws 1.31 uA. At fast, Voc 60 mV, every run fires
-and the output gains 4.51 uW, less than the controller's 5.69 uW. The crossings
-of the specification's section 9 are in `doc/crossings.md`. What is not met or
-not built stands in `signoff/pending` with its reason.
+Other figures of the same run, on the drawn core: efficiency at Voc 0.1 V is
+8.5 % at tt (1.1 V), 8.9 % at slow (0.8 V) and -38.4 % at fast (1.3 V), where
+the output switch opens late after the zero crossing and the inductor current
+reverses; on the schematics with estimated wire loads (previous revision) it
+was 70.9, 62.9 and 52.9 %, and efficiency at Voc 0.2 V, 1.1 V was 80.9, 80.9
+and 79.6 %. Idle at fast draws 0.98 uA, 0.52 uA of it the sequencer's cells;
+during the 64-period pause the whole circuit draws 1.46 uA. The crossings of
+the specification's section 9 (`doc/crossings.md`) were run on the schematics
+with estimated wire loads. What is not met or not built stands in
+`signoff/pending` with its reason.
 
 ## 2. Use
 
@@ -142,7 +153,7 @@ means that everything that failed stands in `signoff/pending`.
 | `tb/` | the sequencer's self-checking testbench and reset test |
 | `benches/` | ngspice decks, the board around the circuit (`whole.inc`, `stage.inc`), the generated step-control sources, `run_deck.py`, which reruns a deck with other ngspice options when ngspice stops and runs the sequencer's cells after a whole-circuit deck, and `seq_preset.py`, which writes the flop states that start them mid-frame |
 | `meas/` | measurement scripts (Python, numpy) run after the decks |
-| `tests/` | pytest tests of the measurement scripts; inputs the project writes are in `tests/cases/` |
-| `layout/` | `core.py`, the KLayout script that draws the core (psw, hdiv, iref, zcs) from the kit's PCells (`make layout` writes `build/layout/*.gds`), and `png.py`, which draws `doc/layout-core.png` (`make layout-png`) |
+| `tests/` | pytest tests of the measurement scripts, of the finger merge and of the probe names into an extracted cell; inputs the project writes are in `tests/cases/`, planted faults in `tests/faults/` |
+| `layout/` | `core.py`, the KLayout script that draws the core (psw, zcs, iref, hdiv) from the kit's PCells (`make layout` writes `build/layout/*.gds`, and with `signoff extract` and `merge_fingers.py` the core's netlist `build/layout/core.spice`), and `png.py`, which draws `doc/layout-core.png` (`make layout-png`) |
 | `signoff/` | the configurations (`reuboost.toml` of the whole circuit, `core.toml` of the drawn core), the locked limits and the pending list |
 | `doc/` | the design review record, the corner crossings (`crossings.md`), the notes on design failures, the layout plot, and `results_table.py`, which prints the table of results above from a run's `values.csv` |

@@ -150,3 +150,23 @@ the case at 1.1 V, Voc 0.2 V is run twice with the same deck, once for the
 efficiency row (at 1.1 V) and once for the tracking row (at the corner's own
 VOUT, 1.1 V at tt): 19 minutes spent twice. Design review F7 stays unmet
 (`signoff/pending`, ci_time).
+
+## Run time in the CI rehearsal of the revision with the drawn core
+
+`bash .ci/run` on a clean clone, 8 cores: 4057 s in all, 478 core-minutes of
+bench runs. The whole-circuit benches now simulate the drawn core, extracted,
+with its parallel fingers merged (`doc/notes/drawn-core-wiring.md`).
+
+| bench | runs | core-minutes | longest run |
+|---|---|---|---|
+| harvest | 9 | 208 | 1577 s (no run stopped; all ran with the first option set) |
+| low_voc | 12 | 88 | 621 s |
+| zcs_mc | 30 | 71 | 162 s |
+| mppt_offset | 33 | 36 | 74 s |
+| zcs_delay | 9 | 31 | 382 s |
+| zcs_offset | 30 | 22 | 46 s |
+| the rest | 21 | 20 | 314 s (idle) |
+
+A harvest run on the drawn core takes about 22 to 26 minutes on a loaded
+machine; `benches/run_deck.py` allows 45 minutes an attempt. F7 stays unmet
+(`signoff/pending`, ci_time).
