@@ -71,6 +71,26 @@ therefore still signed off on the schematics of psw, hdiv, zcs and iref,
 which now hold no wire loads (`signoff/pending`, drawn_core); the
 whole-circuit rows (harvest, idle, low_voc) run on the drawn core.
 
+## In the whole circuit
+
+CI rehearsal (`bash .ci/run` on a clean clone) of the revision that brought
+the drawn core into the whole-circuit benches, zcs at its schematic sizes:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| efficiency, Voc 0.2 V, 1.1 V | 59.2 % | 55.5 % | 59.4 % |
+| efficiency, Voc 0.2 V, corner's VOUT | 59.2 % | 42.5 % | 55.6 % |
+| efficiency, Voc 0.1 V, corner's VOUT | 8.5 % | 8.9 % | -38.4 % |
+| net power, Voc 60 / 90 mV | -11.7 / -2.05 uW | -4.61 / +0.64 uW | -13.4 / -10.9 uW |
+| idle current | - | - | 0.98 uA |
+
+On the schematics with estimated wire loads (previous revision) the same
+efficiencies were 80.9 / 80.9 / 79.6 % at 1.1 V and 70.9 / 62.9 / 52.9 % at
+Voc 0.1 V. Tracking held (at most 4.2 %). At slow, Voc 0.2 V, 0.8 V the
+controller's pins returned charge on average (controller power -0.24 uW,
+the output 42.3 uW); efficiency counts VOUT and VDD together, so the split
+does not move it, and the path of that charge is not traced yet.
+
 ## Netlist size of the extraction
 
 Magic writes each finger of a drawn device as a transistor: 349 in the core
