@@ -62,8 +62,8 @@ in each channel and an M5 trunk between rows, and it places NMOS rows and
 PMOS rows apart, so every gate's output crosses the block's height
 (245 um).
 
-**Still open.** The drawn core keeps zcs's schematic sizes and misses
-zcs_delay and vh_switching. Next: rows that keep each gate's NMOS and PMOS together
+**Still open.** The drawn core keeps zcs's schematic sizes and, in the
+power-stage board, misses zcs_delay and vh_switching. Next: rows that keep each gate's NMOS and PMOS together
 (slices of the netlist, each with its own N and P row), the comparator's
 nodes short and apart from the logic. A first try of that placement
 (scratch copy of layout/core.py: the comparator as one slice, the logic in
@@ -71,8 +71,8 @@ slices of 4, 8 or 12 instances, rows 60 um wide; extracted with signoff
 extract) took zcs's signal wiring from 1.05 pF to 0.78 to 0.80 pF, X3 from
 41 to 17 to 20 fF and X2 from 30 to 17 fF, but left the nets shared by the
 comparator and the logic at 50 to 75 fF (EN, PONQ, ONW, BELOW); not
-simulated yet. Further: and the on path started from the CLK
-fall rather than from NG. The power-stage rows (zcs_delay, zcs_mc) are
+simulated yet. Further: the on path started from the CLK fall rather
+than from NG. The power-stage rows (zcs_delay, zcs_mc) are
 therefore still signed off on the schematics of psw, hdiv, zcs and iref,
 which now hold no wire loads (`signoff/pending`, drawn_core); the
 whole-circuit rows (harvest, idle, low_voc) run on the drawn core.
