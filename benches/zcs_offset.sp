@@ -54,6 +54,9 @@ xcdmp  damp   0      cparasitic c=6f
 
 .control
 set num_threads=1
+* the run ends where PON has fallen below 40 mV on the ramp (5 % of VDD at
+* 0.8 V): the trip is all it reads
+stop when time > 14u when v(pon) < 0.04
 tran 10n 55u 0 2n
 let half = v(vdd)[0]/2
 meas tran tset  when v(pon)=$&half rise=1

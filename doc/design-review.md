@@ -15,14 +15,14 @@ exist yet). Rows marked pending or unmet stand in `signoff/pending`.
 |---|---|---|---|---|---|
 | R1 | zcs trips at the start of every off phase, while LX is still near 0 | high | the trip is armed only after LX has been seen above VOUT while PON is on; an unarmed cycle is tripped by a timeout of 20 to 80 ns | `zcs_delay` from N on at every corner, Voc 0.06, 0.1 and 0.2 V (row `zcs_unarmed`); efficiency rows | met: no unarmed trip at any corner |
 | R2 | N and P conduct together at fast; the MID clamp is closed while LX rises at slow | high | PON is set from NOFF, the N gate sensed below about 0.3 V; the clamp follows NG or the damper, so it opens with the N command | `zcs_delay` (rows `zcs_overlap`, `vh_switching`) | met: no overlap, midpoint within 3.7 % |
-| R3 | tracking misses 10 % at Voc 0.1 V | high | divider ratio 0.467; comparator offset +1.1 mV at tt | `mppt_offset` (rows `mppt_voff`, `mppt_delay`, `mppt_sigma`); tracking row | tracking met (at most 4.2 % on the drawn core, CI rehearsal of 378e01d); comparator delay unmet: 3.6 us at slow with the bias from iref (same run, `doc/notes/mppt_cmp-delay.md`) |
+| R3 | tracking misses 10 % at Voc 0.1 V | high | divider ratio 0.467; comparator offset +1.1 mV at tt | `mppt_offset` (rows `mppt_voff`, `mppt_delay`), `mppt_sigma` (row `mppt_sigma`); tracking row | tracking met (at most 4.2 % on the drawn core, CI rehearsal of 378e01d); comparator delay unmet: 3.6 us at slow with the bias from iref (same run, `doc/notes/mppt_cmp-delay.md`) |
 | R4 | the harvest window's energy guard rejects normal runs | medium | the window starts and ends on the CLK fall after a skipped period, at least 100 periods; only a drift of the 10-period mean of Vin over 2 % of Voc fails the run | `tests/test_harvest.py` (one skip apart gives the exact efficiency, a drift fails, a truncated file fails) | met |
 | R5 | between Voc 6 and 50 mV every pulse drains VOUT | high | low-Voc guard in period 63: VHOLD against VLOW (about 25 mV of VDD); below it the run is skipped and the comparator is off | `low_voc` at Voc 20 and 40 mV (row `low_voc_drain`); idle row | no pulse fires below the guard at any corner; the drain is unmet at fast (1.12 uA, output-switch leakage) |
 | R6 | idle current over 1 uA with the clock running | high | 6-bit full-rate prescaler with the upper count clock-gated; comparator off after a failed guard; P switch length from a leakage run | `idle` at fast (idle row) | met: 0.98 uA at fast on the drawn core with the sequencer's cells, 0.52 uA of them, counted (CI rehearsal of 378e01d); 0.81 uA on the schematics with estimated wire loads (previous revision) |
 | R7 | whole-circuit runs too long for CI | medium | the sequencer runs in Icarus through d_cosim behind the kit's buffers; its cells' charge per period comes from a run of the cell netlist alone, started mid-frame, in the same bench (`doc/notes/seq-energy-run.md`) | `.ci/run` prints each run's wall time | partly met: runs fit in CI; the cells' energy comes from their own run in each bench (F6) |
 | S1 | a pulse too small to arm the comparator leaves the output switch on until CLK rises | high | the timeout trip: an unarmed PON is reset 20 to 80 ns after it rose, and the damper then turns on | `zcs_delay` at Voc 0.06 V (row `zcs_unarmed`); `low_voc` at 60 and 90 mV (row `low_voc_net`) | no unarmed trip at 60 mV; net power unmet on the drawn core at every corner at 60 mV (-11.7 / -4.61 / -13.4 uW at tt / slow / fast, CI rehearsal of 378e01d, see F5 and D1) |
 | S2 | the mismatch bench counts on-time charge as forward charge | high | forward charge is integrated only from each N turn-off to the next zero crossing; reverse charge over the whole record; the 5 % limit unchanged | `tests/test_zcs_mc.py` (the late-opening case gives `zcs_ok = 0`) | met |
-| S3 | the MPPT comparator's random offset has no limit or mismatch run | high | input pair of 32 um2 at W/L 2 and mirror of 60 um2 per device, biased from iref | `mppt_offset` with 30 fixed-seed samples at the 50 mV input level (row `mppt_sigma`, sigma at most 1 mV) | met: 0.797 mV over 30 samples at tt (CI rehearsal of 378e01d) |
+| S3 | the MPPT comparator's random offset has no limit or mismatch run | high | input pair of 32 um2 at W/L 2 and mirror of 60 um2 per device, biased from iref | `mppt_sigma` (the offset pass of `mppt_offset` alone) with 30 fixed-seed samples at the 50 mV input level (row `mppt_sigma`, sigma at most 1 mV) | met: 0.797 mV over 30 samples at tt (CI rehearsal of 378e01d) |
 | F1 | the output switch's P2, body on its source, leaks the idle budget into MID at fast | high | P2 400/0.3 um, P1 600/0.2 um, lengths from an operating-point bench of the off switch at fast; every PMOS off in idle 0.2 to 0.3 um long, NMOS off in idle at 0.13 um, where this kit's NMOS leak least (`doc/notes/psw-idle-leakage.md`) | `psw_leak` at fast (row `psw_leak`, 150 nA) and tt (row `psw_ron`, 25 ohm); `idle` | met for the switch: 128.6 nA at fast, 18.3 ohm at tt (`signoff sim psw_leak`); idle_current itself is in F6 and F8 |
 | F2 | every bias is a resistor from VDD, so it falls to a third at slow and doubles at fast | high | `iref`: a VGS/R core and a PTAT core in one reference, with a start-up kick from MEN, gated by MEN; IBZ to zcs, IBM to mppt_cmp, IBL to the guard threshold (`doc/notes/iref-startup.md`) | `iref_start` at every corner and at the crossings (row `iref_start`, 20 us) | met: start 3.5 / 3.6 / 4.4 us at tt / slow / fast, at most 5.7 us at the crossings (`doc/crossings.md`); IBZ 104 / 100 / 101 nA |
 | F1 (zcs) | zcs's own off devices leak the idle budget at fast | high | every device of zcs that is off in idle is stacked or narrow, its PMOS 0.3 to 0.5 um long, its NMOS 0.13 um (this kit's NMOS leak more when longer); CLK reaches the PON latch only while PON is set (`doc/notes/zcs-off-leakage.md`) | `zcs_power` at fast (row `zcs_off`, 20 nA) | met: 18.5 nA at fast (`signoff sim zcs_power`) |

@@ -170,3 +170,50 @@ with its parallel fingers merged (`doc/notes/drawn-core-wiring.md`).
 A harvest run on the drawn core takes about 22 to 26 minutes on a loaded
 machine; `benches/run_deck.py` allows 45 minutes an attempt. F7 stays unmet
 (`signoff/pending`, ci_time).
+
+## Run time: attempts after the rehearsal of 378e01d
+
+Scratch runs here of the rehearsal's own harvest deck (tt, Voc 0.2 V, core
+extracted, the rest schematic) to 180 us, one thread, the machine otherwise
+idle; ngspice's `rusage all`:
+
+| change | time | accepted points | result |
+|---|---|---|---|
+| as in CI (truncation tolerance 1 under d_cosim) | 341 s | 52,596 | ran |
+| the core's schematics in place of its extraction | 261 s | 42,933 | ran |
+| coupling capacitances under 0.5 fF of the extraction moved to ground at both ends | 307 s | 52,810 | ran |
+| truncation tolerance 7 (`set xtrtol=7`) | 157 s to 160 us | 22,692 | stopped: timestep too small at 160.105 us |
+| truncation tolerance 4 / 5 | 241 s / 228 s | 33,993 / 31,386 | ran |
+| the sequencer's cell netlist in place of d_cosim (no XSPICE, tolerance 7) | 100 s to 32 us | 3,996 | aborted at 32 us; 3.5 times slower a microsecond |
+
+The stop at tolerance 7 was read from every node saved from 159.8 us: CLK,
+FIRE and CMP sat still, and zcs's BELOW rose from 0.02 to 0.35 V over the last
+three points, its latch flipping at the zero crossing; no logic event was
+near. Matrix loading took 82 % of the run in each case (1.3 ms an iteration),
+so the cost is device evaluations times iterations, and only fewer time
+points move it.
+
+The nine harvest cases then ran with tolerance 4 as the first option set
+(`signoff sim harvest --corner tt,slow,fast`, 8 at a time): each took about
+17.5 minutes against 22 to 26 in the rehearsal, with the same figures to
+0.2 points (59.37 / 55.48 / 42.50 / 8.92 / 8.61 / -38.55 % against 59.4 /
+55.5 / 42.5 / 8.9 / 8.5 / -38.4 %), but the case at tt, Voc 0.2 V (run twice
+as two rows) stopped at 284.1 us, again about 100 ns after a CLK fall, and
+started again at tolerance 1: a stop two thirds through costs more than the
+quarter saved, and the longest run grows by half. Not kept.
+
+A zcs_mc run at slow with a charge tolerance of 1e-15 C on the stage board
+(three samples, decks run here by hand) took 110 to 118 s against about 130,
+with the reverse share within 0.003 points (4.366 / 3.817 / 3.748 % against
+4.363 / 3.814 / 3.746 %): not kept, for a tenth.
+
+Kept: the 30 mismatch samples of row mppt_sigma run `benches/mppt_sigma.sp`,
+the offset ramp of mppt_offset's first pass alone (7 s a sample in place of
+about 67; sigma 0.7969 mV over 30 samples at tt against 0.7969 from the full
+deck, `signoff sim mppt_sigma --corner tt --samples 30`, schematic), and
+`benches/zcs_offset.sp` ends where PON has fallen on the ramp (37 s in place
+of 65 at tt with the same trip, 9.221 mV; sigma 0.7337 mV over 30 samples at
+slow as before, `signoff sim zcs_offset --corner slow --samples 30`,
+schematic). Together about 40 of the rehearsal's 478 core-minutes; the
+whole-circuit runs, about 300 of them, are where the time is, and F7 stays
+unmet (`signoff/pending`, ci_time).
