@@ -51,3 +51,13 @@ mppt_offset --corner fast_hot_low,ss_bcs,ff_wcs --samples 0` and the same with
 the bench `hold`, schematic, of the revision with the comparator biased from
 iref and its railed output. The hold deck runs in one attempt, without the
 option retries of `benches/run_deck.py`.
+
+The two hold runs that stopped were run again here from their own run
+folders (`signoff sim signoff/crossings.toml hold --corner
+fast_hot_low,ss_bcs`, then the decks by hand), each with one change: the
+square wave's edges at 10 ns in place of 1 ns, 1 Tohm from every node
+(rshunt), or reltol 1e-3 in place of 1e-4. All six runs stopped on a
+timestep too small, at other times (0.25 to 3.5 ms) and mostly with the
+trouble at VIN; the stops follow the time grid as those of the whole-circuit
+decks do (`doc/notes/bench-step-control.md`). The two crossings stay
+unmeasured.
