@@ -10,7 +10,10 @@
 # loads are not drawn. Devices stand in rows: NMOS in a ptap ring, PMOS of each
 # body in its own n-well inside an ntap ring, then resistors and capacitors.
 # Each device has M2 straps on its source, drain and gate and an M3 stub from
-# each strap up to the channel above its row, where each net has one M4 track.
+# each strap to its row's channel, where each net has an M4 track: in psw, hdiv
+# and iref one track a net in a channel above the row; in zcs nets that do not
+# overlap share a track, the channel lies over the row's own devices, and
+# sources on the row's rail go straight down to its tap strip.
 # A net that leaves its row, or the block, runs on an M5 trunk placed near the
 # middle of its stubs where Metal5 is free; a port's trunk reaches the block's
 # top edge and is labelled there. Cells are joined side by side with their
@@ -20,7 +23,10 @@
 #         n-well inside an ntap ring; LX and VOUT on bands stacked to TopMetal1
 #   hdiv  kick capacitors beside the switches they lift; the 4 flying and 6
 #         reservoir capacitors in a 2 x 5 array
-#   zcs   input pair and its sinks split in halves, A B B A, a dummy at each end
+#   zcs   the comparator's stages and the logic's gates in columns, each gate's
+#         NMOS under its PMOS, in the order of the trip path from the psw side
+#         (ZCS_PLAN); input pair and its sinks split in halves, A B B A, a
+#         dummy at each end
 #   iref  beside zcs, whose bias IBZ it sources
 import os
 import re
@@ -241,81 +247,166 @@ def strip(cell, kind, x, y, w, l):
     cell.insert(db.CellInstArray(t.cell_index(), db.Trans(um(x), um(y))))
 
 
-def block(name, rows, ports):
-    """Rows bottom up, each (units, body net, tap kind or None, ring); a channel above each row."""
+def row_cell(name, units, body, tapkind, ring, at=None, rails=False):
+    """One row drawn at y = 0 in a cell of its own: units side by side (at their x offsets at,
+    if given), an NMOS row in a ptap ring, a PMOS row in an n-well inside an ntap ring.
+    With rails, a MOS source on the body net goes straight down to the tap strip on Metal2.
+    Returns the cell, its stubs, its height and width, and its Metal5 in use."""
+    cell = L.create_cell(name)
+    stubs, taken, x0 = [], [], 1.6 if tapkind else 0.0
+    ybase, x = 3.0 if tapkind else 1.0, x0
+    for i, u in enumerate(units):
+        ux = x0 + at[i] if at else x - u.x0
+        cell.insert(db.CellInstArray(u.cell.cell_index(), db.Trans(um(ux), um(ybase))))
+        if u.m5:
+            taken.append((ux + u.x0 - 0.5, ux + u.x1 + 0.5, ybase - 1.0, ybase + u.top + 1.0))
+        for net, sx, sy, m2 in u.stubs:
+            if rails and tapkind and net == body and m2 and abs(sy + 0.6) < 1e-6:
+                box(cell, 'm2', ux + sx - 0.15, ybase - 2.15, ux + sx + 0.15, ybase + sy + 0.15)
+                via(cell, 'v1', ux + sx, ybase - 2.0)
+            else:
+                stubs.append((net, ux + sx, ybase + sy, m2))
+        x = max(x, ux + u.x1 + 0.5) if at else ux + u.x1 + 0.5
+    ytop = ybase + max(u.top for u in units)
+    if tapkind:
+        xr = x + 0.1
+        strip(cell, tapkind, 0.0, ybase - 2.5, xr + (1.0 if ring else 0.0), 1.0)
+        via(cell, 'v1', 0.5, ybase - 2.0)
+        pad(cell, 'm2', 0.5, ybase - 2.0, 0.15, 0.5)
+        stubs.append((body, 0.5, ybase - 2.0, True))
+        if ring:
+            strip(cell, tapkind, 0.0, ytop + 0.6, xr + 1.0, 1.0)
+            for xv in (0.0, xr):
+                strip(cell, tapkind, xv, ybase - 1.2, 1.0, ytop - ybase + 1.5)
+                box(cell, 'm1', xv + 0.08, ybase - 1.6, xv + 0.92, ytop + 0.7)
+                if tapkind == 'ptap1':   # one implant across the gaps at the corners
+                    box(cell, 'psd', xv - 0.03, ybase - 1.55, xv + 1.03, ybase - 1.15)
+                    box(cell, 'psd', xv - 0.03, ytop + 0.25, xv + 1.03, ytop + 0.65)
+            ytop += 1.6
+            x = xr + 1.0
+        if tapkind == 'ntap1':
+            box(cell, 'nwell', -0.4, ybase - 2.9, x + 0.4, ytop + 0.4)
+    return cell, stubs, ytop, x, taken
+
+
+def pack(spans):
+    """Left-edge track assignment: {net: (x0, x1)} -> {net: track}, nets on one track kept 0.3 um apart."""
+    ends, track = [], {}
+    for net, (a, b) in sorted(spans.items(), key=lambda kv: kv[1]):
+        i = next((i for i, e in enumerate(ends) if e + 0.3 <= a), len(ends))
+        ends[i:i + 1] = [b]
+        track[net] = i
+    return track
+
+
+def block(name, rows, ports, packed=False):
+    """Rows bottom up, each (units, body net, tap kind or None, ring[, flip[, x offsets]]), a
+    flipped row turned upside down. Each row has a channel: above it (below a flipped row),
+    one M4 track a net; or, packed, over the row's own devices from the side of their source
+    straps, nets that do not overlap sharing a track (left edge first), and rail sources tied
+    straight to the tap strip. A net met in more than one channel, or a port, has an M5
+    trunk; packed, trunks are placed by the channels they join, before the channels' heights
+    are known."""
     top = L.create_cell(name)
-    y, xmax, channels, taken = 0.0, 0.0, [], []   # taken: Metal5 in use, (x0, x1, y0, y1)
-    for units, body, tapkind, ring in rows:
-        stubs, x = [], 1.6 if tapkind else 0.0
-        ybase = y + (3.0 if tapkind else 1.0)
-        for u in units:
-            x -= u.x0
-            top.insert(db.CellInstArray(u.cell.cell_index(), db.Trans(um(x), um(ybase))))
-            if u.m5:
-                taken.append((x + u.x0 - 0.5, x + u.x1 + 0.5, ybase - 1.0, ybase + u.top + 1.0))
-            stubs += [(net, x + sx, ybase + sy, m2) for net, sx, sy, m2 in u.stubs]
-            x += u.x1 + 0.5
-        ytop = ybase + max(u.top for u in units)
-        if tapkind:
-            xr = x + 0.1
-            strip(top, tapkind, 0.0, ybase - 2.5, xr + (1.0 if ring else 0.0), 1.0)
-            via(top, 'v1', 0.5, ybase - 2.0)
-            pad(top, 'm2', 0.5, ybase - 2.0, 0.15, 0.5)
-            stubs.append((body, 0.5, ybase - 2.0, True))
-            if ring:
-                strip(top, tapkind, 0.0, ytop + 0.6, xr + 1.0, 1.0)
-                for xv in (0.0, xr):
-                    strip(top, tapkind, xv, ybase - 1.2, 1.0, ytop - ybase + 1.5)
-                    box(top, 'm1', xv + 0.08, ybase - 1.6, xv + 0.92, ytop + 0.7)
-                    if tapkind == 'ptap1':   # one implant across the gaps at the corners
-                        box(top, 'psd', xv - 0.03, ybase - 1.55, xv + 1.03, ybase - 1.15)
-                        box(top, 'psd', xv - 0.03, ytop + 0.25, xv + 1.03, ytop + 0.65)
-                ytop += 1.6
-                x = xr + 1.0
-            if tapkind == 'ntap1':
-                box(top, 'nwell', -0.4, ybase - 2.9, x + 0.4, ytop + 0.4)
-        nets = []
+    made = []   # (cell, stubs, height, width, taken, flip, lowest strap)
+    for k, (units, body, tapkind, ring, *more) in enumerate(rows):
+        flip, at = (list(more) + [False, None])[:2]
+        made.append((*row_cell(f'{name}_row{k}', units, body, tapkind, ring, at, packed), flip,
+                     2.4 if tapkind else 0.4))
+    xmax = max(m[3] for m in made) + 1.0
+    nets = []
+    for _, stubs, *_ in made:
+        found = []
         for net, *_ in sorted(stubs, key=lambda s: s[1]):
-            if net not in nets:
-                nets.append(net)
-        y0 = ytop + 1.2
-        channels.append((y0, {n: i for i, n in enumerate(nets)}, stubs))
-        y = y0 + len(nets) * PITCH + 0.8
-        xmax = max(xmax, x + 1.0)
-    # trunks: ports, and nets met in more than one channel
+            if net not in found:
+                found.append(net)
+        nets.append(found)
+
+    def levels(tracks):
+        """Each row's place (its foot, or a flipped row's head) and its channel's first track.
+        Packed, a channel lies over its own row's devices from their lowest strap, unless the
+        row holds capacitors (Metal3 to Metal5 of their own)."""
+        y, out = 0.0, []
+        for (_, _, h, _, taken, flip, foot), t in zip(made, tracks):
+            n = max(t.values()) + 1
+            if packed and not taken:
+                span = max(h + 0.4, foot + (n - 1) * PITCH + 0.15)
+                at = y + span if flip else y
+                y0 = at - foot - (n - 1) * PITCH if flip else y + foot
+                y = at + 1.0 if flip else y + span + 1.0
+            elif flip:
+                y0 = y + 0.95
+                at = y0 + (n - 1) * PITCH + 1.2 + h
+                y = at + 1.0
+            else:
+                at, y0 = y, y + h + 1.2
+                y = y0 + n * PITCH + 0.8
+            out.append((at, y0))
+        return out, y
     count = {}
-    for _, tracks, _ in channels:
-        for n in tracks:
+    for found in nets:
+        for n in found:
             count[n] = count.get(n, 0) + 1
     trunked = list(ports) + sorted(n for n, k in count.items() if k > 1 and n not in ports)
+    # where each trunked net runs: y of its tracks, or, packed, the indices of its channels
+    span, taken = {}, []
+    if packed:
+        height, tol = len(rows) + 5.0, 0.5
+        for k, found in enumerate(nets):
+            for n in found:
+                a, b = span.get(n, (1e9, -1e9))
+                span[n] = (min(a, k), max(b, k))
+        for k, (_, _, _, _, tk, *_) in enumerate(made):
+            taken += [(a, b, k - 1.0, k + 1.0) for a, b, *_ in tk]
+    else:
+        tracks = [{n: i for i, n in enumerate(found)} for found in nets]
+        place, height = levels(tracks)
+        tol = 1.0
+        for (at, y0), t in zip(place, tracks):
+            for n, i in t.items():
+                a, b = span.get(n, (1e9, -1e9))
+                span[n] = (min(a, y0 + i * PITCH), max(b, y0 + i * PITCH))
+        for (at, _), (_, _, _, _, tk, *_) in zip(place, made):
+            taken += [(a, b, c + at, d + at) for a, b, c, d in tk]
     # each trunk as near the middle of its net's stubs as Metal5 is free over its span
-    span, xt = {}, {}
-    for y0, tracks, _ in channels:
-        for n, i in tracks.items():
-            a, b = span.get(n, (1e9, -1e9))
-            span[n] = (min(a, y0 + i * PITCH), max(b, y0 + i * PITCH))
-    height = y
+    xt = {}
     for n in sorted(trunked, key=lambda n: -(height if n in ports else span.get(n, (0, 0))[1]) + span.get(n, (0, 0))[0]):
         y0, y1 = span.get(n, (height - 1.0, height - 1.0))
         y1 = height if n in ports else y1
-        xs = sorted(sx for _, _, stubs in channels for m, sx, *_ in stubs if m == n)
+        xs = sorted(sx for _, stubs, *_ in made for m, sx, *_ in stubs if m == n)
         want = xs[len(xs) // 2] if xs else xmax
         for k in range(10000):
             x = want + (k + 1) // 2 * TRUNK * (1 if k % 2 else -1)
-            if x < 0.5 or any(abs(x - xt[m]) < TRUNK and span[m][0] < y1 + 1 and y0 < span[m][1] + 1 for m in xt) \
+            if x < 0.5 or any(abs(x - xt[m]) < TRUNK and span[m][0] < y1 + tol and y0 < span[m][1] + tol for m in xt) \
                     or any(a - 0.15 < x < b + 0.15 and c < y1 and y0 < d for a, b, c, d in taken):
                 continue
             break
         xt[n], span[n] = x, (y0 - 0.15, y1)
+    if packed:
+        tracks = []
+        for _, stubs, *_ in made:
+            ends = {}
+            for net, sx, *_ in stubs:
+                ends.setdefault(net, []).append(sx)
+            tracks.append(pack({n: (min(min(xs) - 0.15, max(xs) - 0.35), max(xs) + 0.15)
+                                for n, xs in ((n, xs + ([xt[n]] if n in xt else [])) for n, xs in ends.items())}))
+        place, height = levels(tracks)
+    # rows, stubs, tracks and trunks
     ytr = {}
-    for y0, tracks, stubs in channels:
+    for k, ((cell, stubs, h, _, _, flip, _), (at, y0), t) in enumerate(zip(made, place, tracks)):
+        trans = db.Trans(db.Trans.M0, 0, um(at)) if flip else db.Trans(0, um(at))
+        top.insert(db.CellInstArray(cell.cell_index(), trans)).flatten(1)
+        L.delete_cell(cell.cell_index())
         for net, sx, sy, m2 in stubs:
-            ty = y0 + tracks[net] * PITCH
-            box(top, 'm3', sx - 0.15, sy - 0.15, sx + 0.15, ty + 0.15)
+            sy = at - sy if flip else at + sy
+            ty = y0 + t[net] * PITCH
+            lo, hi = min(sy, ty), max(sy, ty)
+            grow = max(0.0, 0.2 - (hi - lo)) / 2     # Metal3's minimum area
+            box(top, 'm3', sx - 0.15, lo - 0.15 - grow, sx + 0.15, hi + 0.15 + grow)
             if m2:
                 via(top, 'v2', sx, sy)
             via(top, 'v3', sx, ty)
-        for net, i in tracks.items():
+        for net, i in t.items():
             ty = y0 + i * PITCH
             xs = [s[1] for s in stubs if s[0] == net] + ([xt[net]] if net in xt else [])
             box(top, 'm4', min(min(xs) - 0.15, max(xs) - 0.35), ty - 0.15, max(xs) + 0.15, ty + 0.15)
@@ -482,16 +573,76 @@ def centroid(group, pair, rail):
     return [[ends[0], ua[0], ub[0], ub[1], ua[1], ends[1]]] + [device(*d) for d in group if d not in (a, b)]
 
 
-def zcs_special(devs):
-    names = {d[0].upper() for d in devs}
-    special = {}
-    for kind, body, rail, choices in (('p', 'VOUT', 'VOUT', [('XCMP/XMA', 'XCMP/XMB')]),
-                                      ('n', 'VSS', 'VSS', [('XCMP/XSA', 'XCMP/XSB'), ('XCMP/XMSA', 'XCMP/XMSB')])):
-        for pair in choices:
-            if {p.upper() for p in pair} <= names:
-                special[(kind, body)] = lambda g, pair=pair, rail=rail: centroid(g, pair, rail)
-                break
-    return special
+# zcs, bottom up: its two capacitors (at the bottom, so that the ports' trunks rise from their
+# gates unhindered), the comparator's bias and its input sinks; the comparator's stages side by
+# side, each a column over four rows (its long sinks, its resistors, its enable switches and,
+# turned over onto them, its PMOS); then the logic in slices of gates, each gate a column of its
+# NMOS in the slice's lower row and its PMOS in the flipped row above. Columns run from the
+# output switch's side (left, where PON leaves) in the order of the trip path, X3 to PON.
+# 'A+B' is a matched pair, drawn A B B A with a dummy at each end; a tuple of instances shares
+# a column. Devices not named here (another schematic) fill a slice of their own.
+ZCS_PLAN = [
+    ('c', ['XCNB', 'XCTD']),
+    ('n', ['XKB', 'XKA', 'XMD']),
+    ('n', ['XCMP/XSA+XCMP/XSB']),
+    ('sRnp', ['XCMP/XR2', ('XCMP/XMP3', 'XCMP/XME3', 'XCMP/XME4', 'XCMP/XMO3', 'XCMP/XMS3'), ('XCMP/XMO2', 'XCMP/XG2'),
+              ('XCMP/XMA+XCMP/XMB', 'XCMP/XEB1', 'XCMP/XEB2', 'XCMP/XPS', 'XCMP/XEA1', 'XCMP/XEA2', 'XCMP/XRE'),
+              ('XCMP/XR1', 'XCMP/XRL1')]),
+    ('nP', ['XTR2', 'XCMP/XI2', 'XCMP/XI1', 'XEN3', 'XEN2', 'XING', 'XEN1', 'XCMP/XREL', 'XCMP/XHLD',
+            'XCMP/XHLB', 'XCMP/XLXD']),
+    ('nP', ['XPO', 'XPQB', 'XPQ', 'XSP1', 'XONQ', 'XONB']),
+    ('nP', ['XCR', 'XSA1', 'XSA2', 'XTR1', 'XAQ', 'XAQB', 'XIRS']),
+    ('nP', [('XTMP', 'XTMN'), 'XTM1', 'XDO2', 'XDO1', 'XDQ']),
+]
+
+
+def columns(plan, pick, kinds):
+    """Rows of the kinds given ('s' NMOS sinks, 2 um long or more, 'r' rhigh, 'n' other NMOS,
+    'p' PMOS; 'c' cap_cmim), bottom up, each column's devices starting at one x. A row whose
+    letter is upper case is turned over, so that its channel lies on its upper side."""
+    flips, kinds = {k.lower() for k in kinds if k.isupper()}, kinds.lower()
+
+    def kind(d):
+        k = {'sg13_lv_nmos': 's' if 's' in kinds and d[3]['l'] >= 2 else 'n', 'sg13_lv_pmos': 'p',
+             'rhigh': 'r', 'cap_cmim': 'c'}[d[1]]
+        return k if k in kinds else 'n'
+    rows, x = {k: ([], [], []) for k in kinds}, 0.0
+    for col in plan:
+        ends = dict.fromkeys(kinds, x)
+        for name in col if isinstance(col, tuple) else (col,):
+            got = [d for n in name.split('+') for d in pick(n)]
+            pair = name.count('+') == 1 and len(got) == 2
+            units = centroid(got, name.split('+'), got[0][2][-1])[0] if pair else [device(*d) for d in got]
+            for d, u in zip([got[0]] * len(units) if pair else got, units):
+                placed, at, bodies = rows[kind(d)]
+                placed.append(u), at.append(ends[kind(d)] - u.x0), bodies.append(d[2][-1])
+                ends[kind(d)] += u.x1 - u.x0 + 0.5
+        x = max(ends.values())
+    tap = {'s': 'ptap1', 'n': 'ptap1', 'p': 'ntap1'}
+    return [(units, bodies[0] if k == 'p' else 'VSS' if k in tap else None, tap.get(k), k in tap, k in flips, at)
+            for k, (units, at, bodies) in rows.items() if units]
+
+
+def zcs_block(devs, ports):
+    left = list(devs)
+
+    def pick(name):
+        """The devices of one instance, taken from those not yet placed."""
+        mine = [d for d in left if d[0].upper() == name or d[0].upper().startswith(name + '/')]
+        for d in mine:
+            left.remove(d)
+        return mine
+
+    rows = []
+    for kinds, plan in ZCS_PLAN:
+        rows += columns([tuple(plan)] if len(kinds) == 1 else plan, pick, kinds)
+    if left:
+        tops = []
+        for d in left:
+            t = d[0].split('/')[0].upper()
+            tops += [t] if t not in tops else []
+        rows += columns(tops, pick, 'rnPc')
+    return block('zcs', rows, ports, packed=True)
 
 
 def array(cell, layer, x0, y0, x1, y1, size, space):
@@ -589,7 +740,7 @@ def main():
         if name in ('hdiv', 'psw'):
             cells[name] = join(name, (hdiv_parts if name == 'hdiv' else psw_parts)(devs, ports), ports)
             continue
-        cells[name] = layout_block(name, devs, ports, zcs_special(devs) if name == 'zcs' else {}, 100.0 if name == 'zcs' else 60.0)
+        cells[name] = zcs_block(devs, ports) if name == 'zcs' else layout_block(name, devs, ports)
     # the core: blocks side by side, their ports joined on TopMetal1 tracks above
     parts = [(*cells[model], pins) for _, pins, model, _ in core['elements'] if model in cells]
     top, _, _ = join('core', parts, core['ports'])
