@@ -12,8 +12,14 @@ took 1.31 times as long as on the merged one (scratch runs to 170 us at tt,
 Voc 0.2 V: 479 s against 365 s). Fingers are parallel when they share model,
 gate, bulk, length and the same pair of source and drain nets (either way
 round); one device then stands for them with their widths, areas and
-perimeters summed. Every other line, every capacitance and resistor included,
-is copied unchanged. A MOS line that cannot be read fails the script.
+perimeters summed and their count as ng, the kit's number of gate fingers.
+Without ng the kit's model takes the summed width as one finger: P1, 60
+fingers of 10 um, conducted 1.13 mA in place of 3.30 mA at 20 mV (operating
+point at tt, VGS -1.1 V), and the drawn output switch read about 45 ohm
+against 18.5 on its schematic (doc/notes/drawn-core-wiring.md). Every other
+line, every capacitance and resistor included, is copied unchanged. A MOS
+line that cannot be read fails the script, as does a finger that already
+carries ng or m, which the merge would have to count otherwise.
 """
 
 import re
@@ -56,13 +62,17 @@ def merge(lines):
         missing = [key for key in SUMMED + ("l",) if key not in params]
         if missing:
             raise MergeError(f"no {', '.join(missing)} in: {line}")
+        counted = [key for key in ("ng", "m", "nf") if key in params]
+        if counted:
+            raise MergeError(f"a finger with {', '.join(counted)} in: {line}")
         key = (model, gate, bulk, value(params["l"], line), frozenset((drain, source)))
         sums = {k: value(params[k], line) for k in SUMMED}
         if key in groups:
             for k in SUMMED:
                 groups[key]["sums"][k] += sums[k]
+            groups[key]["fingers"] += 1
             continue
-        groups[key] = {"head": fields[:6], "params": params, "sums": sums}
+        groups[key] = {"head": fields[:6], "params": params, "sums": sums, "fingers": 1}
         out.append(key)
     text = []
     for item in out:
@@ -72,6 +82,8 @@ def merge(lines):
         group = groups[item]
         params = dict(group["params"])
         params.update({k: f"{group['sums'][k]:.6g}" for k in SUMMED})
+        if group["fingers"] > 1:
+            params["ng"] = str(group["fingers"])
         text.append(" ".join(group["head"] + [f"{k}={v}" for k, v in params.items()]))
     return text, before, len(groups)
 

@@ -26,6 +26,7 @@ def test_parallel_fingers_merge_either_way_round():
     table = {tuple(fields[1:6]): dict(f.split("=") for f in fields[6:]) for fields in devices(lines)}
     p1 = table[("LX", "xpsw_gp1", "xpsw_mid", "VOUT", "sg13_lv_pmos")]
     assert float(p1["w"]) == pytest.approx(20e-6)
+    assert p1["ng"] == "2"
     p2 = table[("xpsw_mid", "xpsw_gp2", "VOUT", "VOUT", "sg13_lv_pmos")]
     assert float(p2["as"]) == pytest.approx(5.3e-12)
     assert float(p2["ps"]) == pytest.approx(31.06e-6)
@@ -35,6 +36,7 @@ def test_other_lengths_gates_and_lines_are_kept():
     lines, _, _ = merge_fingers.merge(CASE.read_text().splitlines())
     nmos = [fields for fields in devices(lines) if fields[5] == "sg13_lv_nmos"]
     assert sorted(f.split("=")[1] for fields in nmos for f in fields if f.startswith("l=")) == ["0.13u", "0.5u"]
+    assert not any(f.startswith("ng=") for fields in nmos for f in fields)
     assert any(line.startswith("Cw0 xpsw_gp2 VSS 1.5e-15") for line in lines)
     assert any(" rhigh " in line for line in lines)
 
@@ -45,6 +47,8 @@ def test_unreadable_device_fails():
         merge_fingers.merge(broken)
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.merge(["X9 a b c d sg13_lv_nmos l=0.13u"])
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge(["X9 a b c d sg13_lv_nmos ad=0.1p pd=1.3u as=0.1p ps=1.3u w=0.3u l=0.13u ng=2"])
 
 
 def test_probes_follow_schematic_and_flat_cells(tmp_path):
