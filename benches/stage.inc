@@ -1,7 +1,9 @@
 * ============================================================================
 * stage.inc -- board around the core, low-side switch and inductor
 * ============================================================================
-.include $ROOT/ip/core.spice
+* The core comes from the deck: zcs_mc and zcs_delay_sch include its
+* schematics, zcs_delay takes it drawn and extracted, a listed cell of
+* signoff/reuboost.toml.
 
 * The bias of zcs (iref's IBZ into about 2 pF of sink gates) settles within
 * about 20 us of MEN rising at slow (IBZ's gate 0.416 V at 14 us, 0.4265 V at

@@ -5,6 +5,8 @@
 * from 21 us, when zcs's bias is within 0.1 % of its final value at slow.
 * ---------------------------------------------------------------------------
 .param tfire=12u
+* the core's schematics: the specification sets this row on the schematic
+.include $ROOT/ip/core.spice
 .include $ROOT/benches/stage.inc
 
 .control

@@ -657,55 +657,89 @@ def array(cell, layer, x0, y0, x1, y1, size, space):
 def join(name, parts, ports, gap=5.0):
     """Cells side by side, (cell, {port: (x, width)}, height, nets at its ports), their ports
     joined on TopMetal1 tracks above. Thin ports rise on Metal5 and reach a track by a TopVia1;
-    a wide one (the output switch's LX and VOUT) rises on TopMetal1 itself: its track is the
-    lowest, or, alone at this level, it runs straight up to the top edge. This cell's thin
-    ports rise on Metal5 at its left edge, and each port is labelled on TopMetal1."""
+    a wide one (the output switch's LX and VOUT) rises on TopMetal1 itself. Each track runs
+    only between its own legs and lies as low as the cells under it and the tracks already
+    laid allow (wide nets first), so that a net between two low cells stays low and short.
+    A port's leftmost leg runs on up to this cell's top edge and is labelled there (Metal5)
+    or, if wide, on its track (TopMetal1)."""
     top = L.create_cell(name)
-    x, legs = 0.0, []
-    height = max(h for _, _, h, _ in parts)
+    x, legs, spans = 0.0, [], []
     for cell, xp, h, nets in parts:
         x -= cell.bbox().left / 1e3
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), 0)))
         legs += [(net, x + xp[port][0], xp[port][1], h) for port, net in zip(xp, nets)]
+        spans.append((x + cell.bbox().left / 1e3, x + cell.bbox().right / 1e3, h))
         x += cell.bbox().right / 1e3 + gap
+    height = max(h for *_, h in spans)
     wide = {n for n, _, w, _ in legs if w > W}
-    alone = {n for n in wide if n in ports and sum(m == n for m, *_ in legs) == 1}
+    count = {n: sum(m == n for m, *_ in legs) for n, *_ in legs}
+    alone = {n for n in wide if count[n] == 1}
     order = sorted(wide - alone, key=lambda n: -max(lx for m, lx, w, _ in legs if m == n and w > W))
     for net, *_ in sorted(legs, key=lambda n: n[1]):
-        if net not in order and net not in alone:
+        if net not in order and net not in alone and count[net] > 1:
             order.append(net)
-    y, tracks, out = height + 3.0, {}, {}
+    SPACE = 1.8                                      # TopMetal1 spacing kept between nets
+    laid, tracks = [], {}                            # laid: (net, x0, y0, x1, y1) on TopMetal1
+    for m, lx, w, h in legs:
+        if m in alone:                               # rises to the top edge: nothing may cross it
+            laid.append((m, lx - w / 2, h - 0.5, lx + w / 2, 1e9))
+
+    def clash(rects, net):
+        return [r for r in laid if r[0] != net and any(
+            q[0] < r[3] + SPACE and r[1] < q[2] + SPACE and q[1] < r[4] + SPACE and r[2] < q[3] + SPACE
+            for q in rects)]
     for net in order:
+        mine = [(lx, w, h) for n, lx, w, h in legs if n == net]
         tw = WIDE if net in wide else 1.8
+        x0, x1 = min(lx for lx, _, _ in mine) - 1.0, max(lx for lx, _, _ in mine) + 1.0
+        y = max(h for c0, c1, h in spans if c0 < x1 and x0 < c1) + 3.0
+        while True:
+            rects = [(x0, y, x1, y + tw)] + [(lx - w / 2, h - 0.5, lx + w / 2, y + tw) for lx, w, h in mine if w > W]
+            hit = clash(rects, net)
+            if not hit:
+                break
+            up = max(r[4] for r in hit) + SPACE
+            assert y < up < 1e8, f'{name}: the track of {net} or its wide legs cannot pass {hit[0][0]}'
+            y = up
+        laid += [(net, *r) for r in rects]
         tracks[net] = (y + tw / 2, tw)
-        y += tw + 1.8
-    top_y = y
-    thin = [p for p in ports if p not in wide]
-    for i, net in enumerate(thin):
-        out[net] = (-gap - i * TRUNK, W)
-    for net in alone:
-        lx, w, h = next((lx, w, h) for m, lx, w, h in legs if m == net)
-        box(top, 'tm1', lx - w / 2, h - 0.5, lx + w / 2, top_y)
+    top_y = max([height + 3.0] + [r[4] for r in laid if r[4] < 1e8]) + 1.0
+    out = {}
+    for net in ports:                                # each port's leftmost leg leaves at the top
+        lx, w, h = min((lx, w, h) for n, lx, w, h in legs if n == net)
         out[net] = (lx, w)
+    for net in alone:
+        lx, w = out[net]
+        h = next(h for n, _, _, h in legs if n == net)
+        box(top, 'tm1', lx - w / 2, h - 0.5, lx + w / 2, top_y)
     for net in order:
         ty, tw = tracks[net]
-        mine = [(lx, w, h) for n, lx, w, h in legs if n == net] + ([(out[net][0], W, None)] if net in thin else [])
-        for lx, w, h in mine:
+        xs = []
+        for n, lx, w, h in legs:
+            if n != net:
+                continue
+            xs.append(lx)
             if w > W:
                 box(top, 'tm1', lx - w / 2, h - 0.5, lx + w / 2, ty)
-                out.setdefault(net, (lx, w)) if net in ports else None
                 continue
-            box(top, 'm5', lx - w / 2, ty if h is None else h - 0.5, lx + w / 2, top_y if h is None else ty)
+            up = top_y if net in ports and (lx, w) == out[net] else ty
+            box(top, 'm5', lx - w / 2, h - 0.5, lx + w / 2, up)
             box(top, 'm5', lx - 0.31, ty - 0.31, lx + 0.31, ty + 0.31)
             via(top, 'tv1', lx, ty, 0.42)
-        xs = [lx for lx, _, _ in mine]
         box(top, 'tm1', min(xs) - 1.0, ty - tw / 2, max(xs) + 1.0, ty + tw / 2)
     for net in ports:
-        lx = out[net][0]
-        ty = tracks[net][0] if net in tracks else top_y - 1.0
-        box(top, 'tm1pin', lx - 0.9, ty - 0.9, lx + 0.9, ty + 0.9)
-        top.shapes(LAYER['tm1txt']).insert(db.Text(net, db.Trans(um(lx), um(ty))))
-    return top, {p: out[p] for p in ports}, top_y
+        lx, w = out[net]
+        if w > W:
+            ty = tracks[net][0] if net in tracks else top_y - 1.0
+            box(top, 'tm1pin', lx - 0.9, ty - 0.9, lx + 0.9, ty + 0.9)
+            top.shapes(LAYER['tm1txt']).insert(db.Text(net, db.Trans(um(lx), um(ty))))
+            continue
+        if count[net] == 1:                          # a thin port of one leg: straight up
+            h = next(h for n, _, _, h in legs if n == net)
+            box(top, 'm5', lx - w / 2, h - 0.5, lx + w / 2, top_y)
+        box(top, 'm5pin', lx - 0.15, top_y - 0.6, lx + 0.15, top_y)
+        top.shapes(LAYER['m5txt']).insert(db.Text(net, db.Trans(um(lx), um(top_y - 0.3))))
+    return top, out, top_y
 
 
 def hdiv_parts(devs, ports):

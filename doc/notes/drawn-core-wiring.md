@@ -108,3 +108,98 @@ points against 42,816 on the schematics, and 1.49 ms against 1.28 ms of
 device loading an iteration. The merged netlist is the one signed off
 (the key `extracted` of `signoff/reuboost.toml`, which signoff requires to
 match the schematic).
+
+## The output switch read a third of its width: finger count lost in the merge
+
+**Seen.** With the extracted core in the power-stage board, R(P1+P2) read
+about 45 ohm at tt and 165 ohm at slow, against 18.5 ohm on the schematic.
+
+**Cause.** `layout/merge_fingers.py` summed the widths of parallel fingers
+but wrote the merged device without `ng`, and the kit's model then takes it
+as one finger of the summed width: P1 (60 fingers of 10 um, 0.2 um) as one
+of 600 um conducted 1.13 mA in place of 3.30 mA at 20 mV and VGS -1.1 V
+(operating point at tt, the same device written with ng = 60 and with
+m = 60 of one finger both gave 3.30 mA). P2 (40 fingers), hdiv's switches
+(3) and zcs's input pair (2) were weakened the same way. Every whole-circuit
+figure of the CI rehearsal of 378e01d on the drawn core carries this error.
+
+**Fix.** The merged device carries its finger count as `ng`; a finger that
+already carries ng, m or nf fails the script (`tests/test_layout_netlists.py`).
+
+## zcs redrawn in columns
+
+zcs is now placed by its own plan in `layout/core.py` (`ZCS_PLAN`): the
+capacitors at the bottom, the bias row, the input sinks A B B A with
+dummies, the comparator's stages side by side, each a column over its long
+sinks, resistors, enable switches and PMOS, and four logic slices in which
+each gate is a column with its NMOS row under its PMOS row, in the order of
+the trip path from the side of psw. Each row's channel lies over its own
+devices, nets that do not overlap share a Metal4 track, and sources on a
+row's rail go straight down to its tap strip. zcs is 66.5 x 156 um (103 x
+245 before); psw, hdiv and iref are unchanged.
+
+Wiring on zcs's nets (sum of every capacitance on each net, `signoff extract
+signoff/core.toml core`): 1.717 pF on its 89 inner nets before, 0.640 pF
+after; on the 40 signal nets 1.397 to 0.534 pF. X3 40.7 to 8.1 fF, X2 30.4
+to 7.9, OUTA 34.6 to 16.7, BELOW 34.6 to 7.2, TRIPB 35.0 to 7.5, ONW 88.3 to
+27.5, PONQB 82.2 to 41.4, PONQ 77.7 to 38.9, EN 73.9 to 48.0; at the core's
+ports PON 124.5 to 86.8 fF and NG 156.6 to 114.8 fF. `signoff run
+signoff/core.toml`: DRC clean and LVS matched in every cell.
+
+Zero crossing to P2 off and VH in the power-stage board with the core
+extracted (`signoff sim zcs_delay --corner tt,slow,fast`, the bench of
+`signoff/reuboost.toml` that now takes the drawn core; its deck run from a
+scratch configuration of the same deck and cells), Voc 0.06 / 0.1 / 0.2 V:
+
+| corner | delay | VH error |
+|---|---|---|
+| tt | 10.2 / 8.1 / 7.3 ns | 1.9 / 2.8 / 4.4 % |
+| slow | 31.5 / 22.1 / 17.0 ns | 1.9 / 3.2 / 7.6 % |
+| fast | 24.5 / 10.6 / 10.2 ns | 3.3 / 2.3 / 4.3 % |
+
+vh_switching (10 %) and zcs_delay (15 ns) at tt and fast are met on the
+drawn core; at slow zcs_delay is missed (22.1 ns at Voc 0.1 V) and so is
+the 7 ns of zcs_delay_slow (`signoff/pending`). Before the two changes the
+same bench read 31.9 / 262.7 / 34.6 ns at tt / slow / fast (Voc 0.2, 0.1,
+0.1 V) with VH 13.6 / 50.9 / 9.3 %. Read from the waveforms at slow (Voc
+0.2 V, before the finger fix): the comparator trips BELOW 7.7 ns after the
+zero crossing, BELOW to PON takes 4.4 ns and PON to P2's gate 5.2 ns inside
+psw; on the way in, P turns on 25.7 ns after NG falls (PONQB falls 5.8 ns
+after PONQ, 41 fF; PON rises 4.8 ns after PONQB, 87 fF, mostly the core's
+wiring across psw), and LX meanwhile sits 0.6 V above VOUT. Wider gates on
+the trip path (XI1, XPQB, XPO, XTR2 twice as wide, redrawn) bought 2 ns at
+slow and took zcs's off current to 20.11 nA at fast (limit 20; `signoff sim
+zcs_power --corner fast`, schematic): not kept. The rows that design review
+F3 sets on the schematic (zcs_delay_slow) run on the core's schematics in
+`benches/zcs_delay_sch.sp`, the same board and run.
+
+## The core's tracks laid low, between their own legs
+
+**Seen.** With zcs redrawn, PON still carried 86.8 fF of wiring and NG 114.8
+fF, 25.7 fF of it between the two: `join` in `layout/core.py` laid every
+track of the core above its tallest cell (hdiv's capacitor array, 166 um),
+ran each port's track on to a trunk at the left edge, and laid NG's and
+PON's tracks side by side on TopMetal1 over the whole width. On the way in
+(slow, Voc 0.2 V, drawn core, waveforms of a scratch run of zcs_delay's
+deck with zcs's inner nodes saved) P2's gate fell 25.7 ns after N's gate
+against 8.6 ns on the schematics, the comparator settled from a kick of LX
+0.6 V above VOUT, and it tripped 7.6 ns later than on the schematics.
+
+**Fix.** Each track runs only between its own legs and lies as low as the
+cells under it and the tracks already laid allow; a port's leftmost leg runs
+on to the cell's top edge and is labelled there. PON 86.8 to 42.1 fF, NG
+114.8 to 70.3 fF, DAMP and CLK about 42 fF; core 776 x 200 um (809 x 252
+before). `signoff run signoff/core.toml`: DRC clean, LVS matched, SIGNOFF
+PASS.
+
+**Result** (`signoff sim zcs_delay --corner slow`, drawn core): zero crossing
+to P2 off 28.6 / 19.3 / 16.1 ns at Voc 0.06 / 0.1 / 0.2 V (31.5 / 22.1 /
+17.0 before), VH error 1.9 / 3.1 / 7.1 %. zcs_delay (15 ns) is still missed
+at slow, Voc 0.1 V. Where the time goes now (Voc 0.2 V, one fired period,
+drawn against schematics): the comparator's last stage falls 4.6 ns after
+the zero crossing against 2.8 ns before it (OUTA, 16.7 fF of wiring, lags
+by 0.15 V 10 ns before the crossing), and the gates from there to P2's gate
+take 11.2 ns against 6.4 ns; on the way in PONQ to PONQB takes 5.9 ns
+against 1.3 ns (XPQB's stack of four 0.6 um NMOS into 41 fF).
+This is the third recorded attempt at the drawn core's delay at slow (zcs in
+columns; wider gates on the trip path, not kept; these tracks).
