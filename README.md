@@ -51,52 +51,52 @@ The core (psw, hdiv, zcs and iref) is drawn by `layout/core.py` and judged by
 `signoff/core.toml`: DRC, LVS of each block and of the core, and the midpoint
 divider's row on its extracted netlist. The whole-circuit rows (benches
 harvest, idle and low_voc: efficiency, tracking, controller power, idle
-current, the low-Voc rows and the function rows) run on the drawn core,
-extracted by Magic (capacitance only) with the parallel fingers of each
-device merged (`layout/merge_fingers.py`), and on the schematics of lsw,
-foc_sh, mppt_cmp and the sequencer; the power-stage and block rows run on
-the schematics, which hold no wire loads. On the drawn core the zero-current
-path is slower than on the schematics, and what that leaves open is in
-`signoff/pending` (drawn_core) and `doc/notes/drawn-core-wiring.md`. The sequencer acts
-in every whole-circuit run, in Icarus through d_cosim behind the kit's
-standard-cell buffers, and its cells' charge enters the whole-circuit figures
-from their own transistor run at the same corner in the same bench
-(`benches/seq_tran.sp`, counted period by period by `meas/seq_energy.py`).
+current, the low-Voc rows and the function rows) and the power-stage bench
+zcs_delay run on the drawn core, extracted by Magic (capacitance only) with
+the parallel fingers of each device merged into one device of as many
+fingers (`layout/merge_fingers.py`), and on the schematics of lsw, foc_sh,
+mppt_cmp and the sequencer; the mismatch row (zcs_mc, on the schematic by
+the specification), zcs_delay_sch and the block rows run on the schematics,
+which hold no wire loads. The sequencer acts in every whole-circuit run, in
+Icarus through d_cosim behind the kit's standard-cell buffers, and its
+cells' charge enters the whole-circuit figures from their own transistor run
+at the same corner in the same bench (`benches/seq_tran.sp`, counted period
+by period by `meas/seq_energy.py`).
 
 The table is the output of `doc/results_table.py` for the values of one run:
-`bash .ci/run` on a clean clone with `../shared` beside it, 2026-12-22, of
-the commit that brought the drawn core into the whole-circuit benches (its
-circuits and benches are this revision's; the planted faults and the fault's
-build in `signoff/core.toml` changed after it), 4057 s on 8 cores, 478
-core-minutes of bench runs (`from` names
-the netlist each value came from: `core extracted, rest schematic` for the
-whole-circuit benches, `schematic`, or `configured` for the sequencer's RTL
-bench). Rows are the specification's (reuboost specification, section 3) and
-the project's own.
+`bash .ci/run` on a clean clone with `../shared` beside it, 2026-12-23, of
+1326ffb (its circuits, layout and benches are this revision's; the
+pending list, the records of mppt_delay's attempts and the docs changed
+after it), 4259 s on 8 cores, 496 core-minutes of bench runs, with up to
+five scratch ngspice runs sharing the machine in its last half hour (`from`
+names the netlist each value came from: `core extracted, rest schematic`
+for the benches that take the drawn core, `schematic`, or `configured` for
+the sequencer's RTL bench). Rows are the specification's (reuboost
+specification, section 3) and the project's own.
 
 | row | limit | tt | slow | fast | from | state |
 |---|---|---|---|---|---|---|
-| efficiency | at least 50 % | 59.22 (vdd=1.1 voc=0.2) | 55.48 (vdd=1.1 voc=0.2) | 59.36 (vdd=1.1 voc=0.2) | core extracted, rest schematic | met |
-| tracking | at most 10 % | 1.669 (voc=0.1); 2.245 (voc=0.2) | 4.199 (voc=0.1); 2.542 (voc=0.2) | 4.033 (voc=0.1); 0.8198 (voc=0.2) | core extracted, rest schematic | met |
+| efficiency | at least 50 % | 77.72 (vdd=1.1 voc=0.2) | 77.3 (vdd=1.1 voc=0.2) | 76.83 (vdd=1.1 voc=0.2) | core extracted, rest schematic | met |
+| tracking | at most 10 % | 1.714 (voc=0.1); 1.91 (voc=0.2) | 1.79 (voc=0.1); 2.812 (voc=0.2) | 0.2679 (voc=0.1); 1.377 (voc=0.2) | core extracted, rest schematic | met |
 | zcs_mismatch | at least 0.966 |  | 1 (mean of 30 samples) |  | schematic | met |
 | hold_drift | at most 3 mV |  |  | 1.805 | schematic | met |
-| idle_current | at most 1 uA |  |  | 0.9816 (voc=0) | core extracted, rest schematic | met |
-| controller_power | at most 8 uW | 2.207 (vdd=1.1 voc=0.2) |  |  | core extracted, rest schematic | met |
+| idle_current | at most 1 uA |  |  | 1.063 (voc=0) | core extracted, rest schematic | unmet |
+| controller_power | at most 8 uW | 2.287 (vdd=1.1 voc=0.2) |  |  | core extracted, rest schematic | met |
 | model_agreement | at most 5 pp |  |  |  | - | not measured |
 | model_low_voc | at least 45 % |  |  |  | - | not measured |
-| function_tt | at least 50 % | 59.22 (vdd=1.1 voc=0.2) |  |  | core extracted, rest schematic | met |
-| function_corners | at least 50 % | 59.22 (voc=0.2) | 42.5 (voc=0.2) | 55.65 (voc=0.2) | core extracted, rest schematic | unmet |
+| function_tt | at least 50 % | 77.72 (vdd=1.1 voc=0.2) |  |  | core extracted, rest schematic | met |
+| function_corners | at least 50 % | 77.72 (voc=0.2) | 60.48 (voc=0.2) | 76.73 (voc=0.2) | core extracted, rest schematic | met |
 | sequencer_bench | at most 0 | 0 |  |  | configured | met |
 | sequencer_reset | at most 0 | 0 |  |  | configured | met |
 | sequencer_setup_slack | at least 0 ns |  |  |  | - | not measured |
 | sequencer_hold_slack | at least 0 ns |  |  |  | - | not measured |
 | sequencer_routing | at most 0 |  |  |  | - | not measured |
-| zcs_unarmed | at most 0 | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | schematic | met |
-| zcs_overlap | at most 0 ns | 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.1); 0 (voc=0.2) | schematic | met |
-| zcs_delay | at most 15 ns | 0.445 (voc=0.1); 0.1975 (voc=0.2) | 4.449 (voc=0.1); 3.794 (voc=0.2) | 4.665 (voc=0.1); 4.604 (voc=0.2) | schematic | met |
-| vh_switching | at most 10 % | 2.043 (voc=0.1); 1.799 (voc=0.2) | 3.075 (voc=0.1); 4.921 (voc=0.2) | 2.51 (voc=0.1); 2.312 (voc=0.2) | schematic | met |
-| low_voc_drain | at most 1 uA | 0.3189 (voc=0.02); 0.319 (voc=0.04) | 0.224 (voc=0.02); 0.2241 (voc=0.04) | 0.9744 (voc=0.02); 0.9743 (voc=0.04) | core extracted, rest schematic | met |
-| low_voc_net | at least 0 uW | -11.71 (voc=0.06); -2.046 (voc=0.09) | -4.608 (voc=0.06); 0.6422 (voc=0.09) | -13.37 (voc=0.06); -10.91 (voc=0.09) | core extracted, rest schematic | unmet |
+| zcs_unarmed | at most 0 | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.06); 0 (voc=0.1); 0 (voc=0.2) | core extracted, rest schematic | met |
+| zcs_overlap | at most 0 ns | 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.1); 0 (voc=0.2) | 0 (voc=0.1); 0 (voc=0.2) | core extracted, rest schematic | met |
+| zcs_delay | at most 15 ns | 7.744 (voc=0.1); 6.943 (voc=0.2) | 19.27 (voc=0.1); 16.1 (voc=0.2) | 10.29 (voc=0.1); 9.983 (voc=0.2) | core extracted, rest schematic | unmet |
+| vh_switching | at most 10 % | 2.555 (voc=0.1); 4.076 (voc=0.2) | 3.14 (voc=0.1); 7.095 (voc=0.2) | 1.964 (voc=0.1); 4.047 (voc=0.2) | core extracted, rest schematic | met |
+| low_voc_drain | at most 1 uA | 0.3198 (voc=0.02); 0.3198 (voc=0.04) | 0.2236 (voc=0.02); 0.2236 (voc=0.04) | 1.057 (voc=0.02); 1.057 (voc=0.04) | core extracted, rest schematic | unmet |
+| low_voc_net | at least 0 uW | 3.014 (voc=0.06); 12.49 (voc=0.09) | -1.81 (voc=0.06); 7.864 (voc=0.09) | -1.85 (voc=0.06); 8.831 (voc=0.09) | core extracted, rest schematic | unmet |
 | mppt_voff | at most 2 mV | 0.4631 | 0.5627 | 1.029 | schematic | met |
 | mppt_delay | at most 300 ns |  | 3603 |  | schematic | unmet |
 | mppt_equal_current | at most 640 nA | 155.4 | 119.4 | 181.9 | schematic | met |
@@ -108,6 +108,7 @@ the project's own.
 | sequencer_idle | at most 0.45 uA |  |  | 0.5211 | schematic | unmet |
 | iref_start | at most 20 us | 3.111 | 4.15 | 4.079 | schematic | met |
 | zcs_delay_slow | at most 7 ns |  | 4.449 (voc=0.1); 3.794 (voc=0.2) |  | schematic | met |
+| zcs_delay_slow_drawn | at most 7 ns |  | 19.27 (voc=0.1); 16.1 (voc=0.2) |  | core extracted, rest schematic | unmet |
 | zcs_sigma | at most 1 mV |  | 0.7337 (sigma of 30 samples) |  | schematic | met |
 | zcs_energy | at most 4 pJ | 2.75 | 2.234 | 3.181 | schematic | met |
 | zcs_off | at most 20 nA |  |  | 18.45 | schematic | met |
@@ -115,14 +116,15 @@ the project's own.
 | psw_ron | at most 25 ohm | 18.26 |  |  | schematic | met |
 
 Other figures of the same run, on the drawn core: efficiency at Voc 0.1 V is
-8.5 % at tt (1.1 V), 8.9 % at slow (0.8 V) and -38.4 % at fast (1.3 V), where
-the output switch opens late after the zero crossing and the inductor current
-reverses; on the schematics with estimated wire loads (previous revision) it
-was 70.9, 62.9 and 52.9 %, and efficiency at Voc 0.2 V, 1.1 V was 80.9, 80.9
-and 79.6 %. Idle at fast draws 0.98 uA, 0.52 uA of it the sequencer's cells;
-during the 64-period pause the whole circuit draws 1.46 uA. The crossings of
-the specification's section 9 (`doc/crossings.md`) were run on the schematics
-with estimated wire loads. What is not met or not built stands in
+64.5 % at tt (1.1 V), 42.6 % at slow (0.8 V) and 48.5 % at fast (1.3 V).
+Idle at fast draws 1.063 uA, 0.521 uA of it the sequencer's cells; with the
+core's schematics in the same deck 0.811 uA (scratch run): the divider's
+drawn plates, switched every period, cost 0.26 uA
+(`doc/notes/drawn-core-wiring.md`). At slow the drawn core's zero-current
+path opens P2 19.3 ns after the zero crossing against 4.4 ns on the
+schematics. The crossings of the specification's section 9
+(`doc/crossings.md`) were run on the schematics with estimated wire loads
+of an earlier revision. What is not met or not built stands in
 `signoff/pending` with its reason.
 
 ## 2. Use

@@ -203,3 +203,40 @@ take 11.2 ns against 6.4 ns; on the way in PONQ to PONQB takes 5.9 ns
 against 1.3 ns (XPQB's stack of four 0.6 um NMOS into 41 fF).
 This is the third recorded attempt at the drawn core's delay at slow (zcs in
 columns; wider gates on the trip path, not kept; these tracks).
+
+## In the whole circuit, after the two fixes
+
+CI rehearsal of 1326ffb (`bash .ci/run` on a clean clone; core extracted,
+the rest schematic), efficiency at Voc 0.2 V:
+
+| corner | 1.1 V | own VOUT (0.8 / 1.1 / 1.3 V) | Voc 0.1 V, own VOUT |
+|---|---|---|---|
+| tt | 77.7 % | 77.7 % | 64.5 % |
+| slow | 77.3 % | 60.5 % | 42.6 % |
+| fast | 76.8 % | 76.7 % | 48.5 % |
+
+Before the finger count was kept (CI rehearsal of 378e01d) the same cases
+read 59.2 / 55.5 / 59.4 % at 1.1 V and 42.5 % at slow, 0.8 V.
+
+## Idle: the divider's plates switched every period
+
+**Seen.** In the same rehearsal idle_current read 1.063 uA at fast (limit 1
+uA; 0.521 uA of it the sequencer's cells) and low_voc_drain 1.057 uA. With
+the core's schematics in the same deck (`signoff sim idle --corner fast`
+from a scratch configuration) the figure is 0.811 uA.
+
+**Cause.** Not the devices: the core alone at DC (operating point at fast,
+85 C, VOUT = VDD = 1.3 V, MEN low and high) draws 150 nA from VOUT and 78 nA
+from VDD drawn and on the schematics alike. Four runs of the idle deck with
+capacitances taken out of the extracted core's netlist (scratch, fast, mean
+current from VOUT and VDD over the running window, 140 to 212 us, before the
+cells' own run is added): all of them out -0.047 uA, hdiv's nets out -0.047
+uA, CLK's out 0.217 uA, zcs's out 0.219 uA, none out 0.219 uA; on the
+schematics -0.033 uA. The 0.26 uA is hdiv's: its flying capacitors' plates
+carry 377 fF (bot) and 226 fF (top) of drawn parasitics, mostly the bottom
+plates over the substrate, and each swings by VH in every CLK period, idle
+or not.
+
+**Not fixed yet** (`signoff/pending`, reuboost:spec:idle_current): hdiv
+clocked at a fraction of CLK while nothing fires, or the flying capacitors
+split so that less plate area swings.
