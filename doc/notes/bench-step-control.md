@@ -217,3 +217,22 @@ slow as before, `signoff sim zcs_offset --corner slow --samples 30`,
 schematic). Together about 40 of the rehearsal's 478 core-minutes; the
 whole-circuit runs, about 300 of them, are where the time is, and F7 stays
 unmet (`signoff/pending`, ci_time).
+
+## Run time in the CI rehearsal of 1326ffb
+
+`bash .ci/run` on a clean clone, 8 cores: 4259 s in all, 496 core-minutes of
+bench runs; in its last half hour up to five scratch ngspice runs shared the
+machine. The finger merge now keeps each device's finger count and zcs_delay
+takes the drawn core (`doc/notes/drawn-core-wiring.md`).
+
+| bench | runs | core-minutes | longest run |
+|---|---|---|---|
+| harvest | 9 | 223 | 2403 s |
+| low_voc | 12 | 106 | 731 s |
+| zcs_mc | 30 | 82 | 184 s |
+| zcs_delay | 9 | 31 | 225 s |
+| zcs_offset | 30 | 16 | 36 s |
+| the rest | 55 | 39 | 370 s (idle) |
+
+The longest harvest run grew from 26 to 40 minutes; why was not read from
+its time points. F7 stays unmet (`signoff/pending`, ci_time).
