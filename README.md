@@ -119,8 +119,7 @@ Other figures of the same run, on the drawn core: efficiency at Voc 0.1 V is
 64.5 % at tt (1.1 V), 42.6 % at slow (0.8 V) and 48.5 % at fast (1.3 V).
 Idle at fast draws 1.063 uA, 0.521 uA of it the sequencer's cells; with the
 core's schematics in the same deck 0.811 uA (scratch run): the divider's
-drawn plates, switched every period, cost 0.26 uA
-(`doc/notes/drawn-core-wiring.md`). At slow the drawn core's zero-current
+drawn wiring costs 0.26 uA (`doc/notes/drawn-core-wiring.md`). At slow the drawn core's zero-current
 path opens P2 19.3 ns after the zero crossing against 4.4 ns on the
 schematics. The crossings of the specification's section 9
 (`doc/crossings.md`) were run on the schematics with estimated wire loads

@@ -35,4 +35,4 @@ exist yet). Rows marked pending or unmet stand in `signoff/pending`.
 | F8 | the MPPT comparator's output rests at mid-rail with equal inputs and draws 13 uA through the pause | high | the second stage drives only an inverter whose supply is limited to 0.5 x IBM, and that inverter switches 0.05 x IBM more into the second stage, so the two latch and CMP ends at a rail; no stage draws more than its own bias (`doc/notes/mppt_cmp-latch-after-nor.md`) | `mppt_offset` at every corner (rows `mppt_equal_current`, 640 nA, and `mppt_equal_rail`, 10 %); `idle` | met: 155 / 119 / 182 nA with equal inputs at tt / slow / fast, CMP within 0.0006 % of a rail (CI rehearsal of 1326ffb); the whole circuit draws 1.56 uA through the pause at fast on the drawn core (1.31 uA with the core's schematics in the same deck, scratch run; 14.4 before the fix) |
 | D1 | the drawn core's wiring: zcs's inner nets carry 30 to 90 fF where 1 to 2 fF were estimated, and the core's ports ran over the divider's capacitor array | high | blocks placed psw, zcs, iref, hdiv (PON 212 to 125 fF, NG 244 to 157 fF); zcs redrawn in columns (its signal nets 1.40 to 0.53 pF); the core's tracks laid only between their own legs and as low as the cells under them allow (PON 86.8 to 42.1 fF, NG 114.8 to 70.3 fF); three sizings of zcs and wider trip-path gates tried and not kept (`doc/notes/drawn-core-wiring.md`) | zcs_delay on the drawn core at every corner; harvest, low_voc | efficiency met at every corner (77.7 / 77.3 / 76.8 % at 1.1 V, Voc 0.2 V, 60.5 % at slow, 0.8 V; CI rehearsal of 1326ffb); zero crossing to P2 off met at tt and fast (7.7 and 10.3 ns at Voc 0.1 V), unmet at slow (19.3 ns against 15, and 7 of zcs_delay_slow_drawn), three attempts recorded |
 | D2 | the finger merge of the extracted core summed each device's fingers into one finger of the whole width, so the kit's model read P1 as one 600 um finger (1.13 against 3.30 mA) | high | `layout/merge_fingers.py` writes the finger count as ng; a finger that already carries ng, m or nf fails the script (`doc/notes/drawn-core-wiring.md`) | `tests/test_layout_netlists.py`; harvest on the drawn core | met: R(P1+P2) on the drawn core as on the schematics; efficiency at Voc 0.2 V, 1.1 V 59.2 % before, 77.7 % after at tt (CI rehearsal of 1326ffb) |
-| D3 | the divider's flying capacitors carry drawn plate parasitics (377 fF on bot, 226 fF on top) that swing by VH every CLK period, idle or not | high | not fixed: hdiv clocked at a fraction of CLK while nothing fires, or less plate area swinging | `idle` and `low_voc` at fast on the drawn core; the idle deck with hdiv's extracted capacitances taken out (scratch) | unmet: idle 1.063 uA at fast against 0.811 uA with the core's schematics, low_voc_drain 1.057 uA (CI rehearsal of 1326ffb); without hdiv's capacitances the drawn core's idle window matches the schematics' (`doc/notes/drawn-core-wiring.md`) |
+| D3 | the divider's drawn wiring (its flying capacitors' plates, 377 fF on bot and 226 fF on top, and its gates) costs 0.26 uA in idle at fast | high | not fixed: hdiv at CLK/4 while MEN is low tried (1.019 uA, its flops stopped two benches at CLK rises; not kept) | `idle` and `low_voc` at fast on the drawn core; the idle deck with hdiv's extracted capacitances taken out (scratch) | unmet: idle 1.063 uA at fast against 0.811 uA with the core's schematics, low_voc_drain 1.057 uA (CI rehearsal of 1326ffb); without hdiv's capacitances the drawn core's idle window matches the schematics'; the plates' share is 0.064 uA and the boosted gates' 0.033 uA (`doc/notes/drawn-core-wiring.md`) |

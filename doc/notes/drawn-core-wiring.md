@@ -234,9 +234,38 @@ cells' own run is added): all of them out -0.047 uA, hdiv's nets out -0.047
 uA, CLK's out 0.217 uA, zcs's out 0.219 uA, none out 0.219 uA; on the
 schematics -0.033 uA. The 0.26 uA is hdiv's: its flying capacitors' plates
 carry 377 fF (bot) and 226 fF (top) of drawn parasitics, mostly the bottom
-plates over the substrate, and each swings by VH in every CLK period, idle
-or not.
+plates over the substrate, and with its gates' wiring they are switched in
+every CLK period, idle or not (but see attempt 1 below: the cost does not
+scale with the rate as charge per edge would).
 
-**Not fixed yet** (`signoff/pending`, reuboost:spec:idle_current): hdiv
-clocked at a fraction of CLK while nothing fires, or the flying capacitors
-split so that less plate area swings.
+**Not fixed yet** (`signoff/pending`, reuboost:spec:idle_current); one
+attempt is recorded below.
+
+### Attempt 1 at the idle row: hdiv at CLK/4 while MEN is low (not kept)
+
+**Tried.** hdiv took MEN as a port; two static toggle flops (clocked
+inverters, each flop's clock buffered by two inverters of its own) made
+CLK/4, and an AOI22 in place of the clock inverter gave ckb from CLK while
+MEN is high and from CLK/4 while it is low. `signoff run signoff/core.toml`:
+DRC clean, LVS matched, hdiv_vh_drawn met. hdiv_vh on the schematic (MEN
+high to 30 us, low over the idle window, high under the load pulses): load
+error 5.35 / 7.85 / 4.74 % and idle error 0.026 / 0.021 / 0.057 % at tt /
+slow / fast, hdiv's idle supply power at fast 0.116 uW against 0.133 uW.
+
+**Result** (`signoff sim idle --corner fast`, drawn core): 1.019 uA against
+1.063 uA, 45 nA less; the pause (MEN high) rose from 1.56 to 1.82 uA. Not
+enough for the row, and not kept: with the flops in it hdiv_vh stopped on a
+timestep too small at a CLK rise at tt (169 us) and fast (75 us), and
+psw_leak at fast (28 us), each ran through only with rshunt 1e12 or gmin
+1e-15 (a first version whose latches took CLK's slow edge directly formed a
+three-stage ring through the edge and stopped the same way).
+
+**What the 0.26 uA is not.** The idle deck with capacitances taken out of
+the extracted core's netlist (scratch, fast, the running window's mean by
+the same script as above): those of hdiv's boosted gate nodes (gn1, gn2,
+gp1, gp2) out, 0.033 uA less; those of the flying capacitors' plates (top,
+bot) out, 0.064 uA less; all of hdiv's, 0.266 uA less. A quarter of the
+switching rate saving only 45 nA (with the flops' own leakage and wiring
+added) says the cost is not charge per edge alone; what else the wiring on
+hdiv's gates changes in idle (the boost levels and the switches' overlap)
+is not measured yet.
