@@ -264,8 +264,12 @@ three-stage ring through the edge and stopped the same way).
 the extracted core's netlist (scratch, fast, the running window's mean by
 the same script as above): those of hdiv's boosted gate nodes (gn1, gn2,
 gp1, gp2) out, 0.033 uA less; those of the flying capacitors' plates (top,
-bot) out, 0.064 uA less; all of hdiv's, 0.266 uA less. A quarter of the
-switching rate saving only 45 nA (with the flops' own leakage and wiring
-added) says the cost is not charge per edge alone; what else the wiring on
-hdiv's gates changes in idle (the boost levels and the switches' overlap)
-is not measured yet.
+bot) out, 0.064 uA less; all of hdiv's, 0.266 uA less. The rest, by
+estimate from the extracted capacitances (not measured one by one): f1, f2,
+f1b and f2b, about 25 fF each swung by 1.3 V at 0.5 MHz, about 65 nA; ck,
+ckb, n1, n2 and the delay nodes, about 80 nA. So the cost is charge per
+edge, and a quarter of the rate should save about 0.18 uA; the first flop
+toggles at CLK's rate, and its clock buffers and latches with their own
+drawn wiring take back most of it (45 nA net). A divided clock that costs
+no new flop at CLK's rate, such as one from the sequencer's prescaler,
+which runs in idle anyway, is the next thing to try; it is not built.
