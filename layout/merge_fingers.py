@@ -19,7 +19,7 @@ point at tt, VGS -1.1 V), and the drawn output switch read about 45 ohm
 against 18.5 on its schematic (doc/notes/drawn-core-wiring.md). Every other
 line, every capacitance and resistor included, is copied unchanged. A MOS
 line that cannot be read fails the script, as does a finger that already
-carries ng or m, which the merge would have to count otherwise.
+carries ng, m or nf, which the merge would have to count otherwise.
 """
 
 import re
